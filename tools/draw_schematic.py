@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Schematic writer for the leaf cells.
+
+Reads a cell's device list (cells/src/NAME.cir, SPICE syntax, one device a
+line, the sizing reason after ';') and writes the xschem schematic and symbol
+(cells/NAME.sch, cells/NAME.sym). Devices are placed on a grid and joined by
+net labels on every pin; each reason is printed beside its device.
+"""
+import re
+import sys
+from pathlib import Path
+
+KIT = {
+    "sg13_lv_nmos": ("sg13g2_pr/sg13_lv_nmos.sym", "mos"),
+    "sg13_lv_pmos": ("sg13g2_pr/sg13_lv_pmos.sym", "mos"),
+    "sg13_hv_nmos": ("sg13g2_pr/sg13_hv_nmos.sym", "mos"),
+    "sg13_hv_pmos": ("sg13g2_pr/sg13_hv_pmos.sym", "mos"),
+    "cap_cmim": ("sg13g2_pr/cap_cmim.sym", "cap"),
+    "rhigh": ("sg13g2_pr/rhigh.sym", "res"),
+}
+
+# pin offsets of each symbol, in the order of the SPICE line
+PINS = {
+    "nmos": [(20, -30), (-20, 0), (20, 30), (20, 0)],
+    "pmos": [(20, 30), (-20, 0), (20, -30), (20, 0)],
+    "cap": [(0, -30), (0, 30)],
+    "res": [(0, -30), (0, 30)],
+}
+
+HEADER = "v {xschem version=3.4.7 file_version=1.2}\n"
+COLUMN = 420
+ROW = 160
+PER_COLUMN = 8
+
+
+class CellError(Exception):
+    pass
+
+
+def parse(path):
+    """Return title, cell name, ports and device records of a .cir file."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise CellError(f"{path}: the first line must be a '*' title")
+    title = lines[0].lstrip("* ").strip()
+    name, ports, devices = None, [], []
+    for number, raw in enumerate(lines[1:], start=2):
+        text, _, reason = raw.partition(";")
+        text, reason = text.strip(), reason.strip()
+        if not text or text.startswith("*"):
+            continue
+        words = text.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            name, ports = words[1], words[2:]
+        elif key == ".ends":
+            break
+        elif key.startswith("x"):
+            params = [w for w in words[1:] if "=" in w]
+            nodes = [w for w in words[1:] if "=" not in w]
+            model = nodes.pop()
+            if model not in KIT:
+                raise CellError(f"{path}:{number}: {model} is not a kit device")
+            devices.append({"name": words[0][1:], "nodes": nodes, "model": model,
+                            "params": dict(p.split("=", 1) for p in params),
+                            "reason": reason})
+        elif key.startswith("c"):
+            if len(words) != 4:
+                raise CellError(f"{path}:{number}: a wire load takes two nodes and a value")
+            devices.append({"name": words[0], "nodes": words[1:3], "model": "estimate",
+                            "params": {"value": words[3]}, "reason": reason})
+        else:
+            raise CellError(f"{path}:{number}: cannot place '{words[0]}'")
+    if name is None:
+        raise CellError(f"{path}: no .subckt line")
+    return title, name, ports, devices
+
+
+def kind_of(device):
+    if device["model"] == "estimate":
+        return "cap"
+    symbol, kind = KIT[device["model"]]
+    if kind == "mos":
+        return "pmos" if "pmos" in device["model"] else "nmos"
+    return kind
+
+
+def instance(device, x, y):
+    """Return the xschem lines of one device and its labels."""
+    kind = kind_of(device)
+    params = device["params"]
+    if device["model"] == "estimate":
+        symbol = "capa.sym"
+        attrs = f"name={device['name']} m=1 value={params['value']} footprint=1206 device=\"wire estimate\""
+    else:
+        symbol = KIT[device["model"]][0]
+        fields = [f"name={device['name']}"]
+        if kind in ("nmos", "pmos"):
+            fields += [f"w={params['w']}", f"l={params['l']}", f"ng={params.get('ng', '1')}",
+                       f"m={params.get('m', '1')}", f"model={device['model']}", "spiceprefix=X"]
+        elif kind == "cap":
+            fields += [f"w={params['w']}", f"l={params['l']}", f"m={params.get('m', '1')}",
+                       "model=cap_cmim", "spiceprefix=X"]
+        else:
+            body = device["nodes"][2] if len(device["nodes"]) > 2 else "VSS"
+            fields += [f"w={params['w']}", f"l={params['l']}", f"b={params.get('b', '0')}",
+                       f"m={params.get('m', '1')}", "model=rhigh", f"body={body}", "spiceprefix=X"]
+        attrs = " ".join(fields)
+    out = [f"C {{{symbol}}} {x} {y} 0 0 {{{attrs}}}"]
+    for index, (dx, dy) in enumerate(PINS[kind]):
+        net = device["nodes"][index]
+        flip = 1 if dx > 0 or (dx == 0 and kind in ("cap", "res")) else 0
+        out.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l_{device['name']}_{index} lab={net}}}")
+    if device["reason"]:
+        text = device["reason"].replace("{", "(").replace("}", ")")
+        out.append(f"T {{{text}}} {x + 70} {y - 10} 0 0 0.2 0.2 {{}}")
+    return out
+
+
+def schematic(title, ports, devices):
+    lines = [HEADER.rstrip("\n"), "G {}", "K {}", "V {}", "S {}", "E {}"]
+    lines.append(f"T {{{title}}} 0 -260 0 0 0.6 0.6 {{}}")
+    lines.append("T {generated by tools/draw_schematic.py from the device list in cells/src} 0 -200 0 0 0.25 0.25 {}")
+    # every port is inout: xschem exits non-zero on a netlist with ipin or opin
+    for index, port in enumerate(ports):
+        lines.append(f"C {{iopin.sym}} -200 {index * 40} 0 0 {{name=p{index + 1} lab={port}}}")
+    for index, device in enumerate(devices):
+        x = 200 + (index // PER_COLUMN) * COLUMN * 2
+        y = (index % PER_COLUMN) * ROW
+        lines += instance(device, x, y)
+    return "\n".join(lines) + "\n"
+
+
+def symbol(name, ports):
+    height = 20 * (len(ports) + 1)
+    lines = [HEADER.rstrip("\n"), "G {}",
+             f"K {{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}}",
+             "V {}", "S {}", "E {}",
+             f"B 4 -100 -20 100 {height} {{}}",
+             f"T {{@symname}} -60 -40 0 0 0.3 0.3 {{}}"]
+    for index, port in enumerate(ports):
+        y = 20 * index
+        lines.append(f"B 5 -102.5 {y - 2.5} -97.5 {y + 2.5} {{name={port} dir=inout}}")
+        lines.append(f"L 4 -120 {y} -100 {y} {{}}")
+        lines.append(f"T {{{port}}} -95 {y - 6} 0 0 0.2 0.2 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        sys.exit("usage: draw_schematic.py cells/src/NAME.cir OUTDIR")
+    source, outdir = Path(arguments[0]), Path(arguments[1])
+    try:
+        title, name, ports, devices = parse(source)
+    except CellError as error:
+        sys.exit(f"draw_schematic: {error}")
+    (outdir / f"{name}.sch").write_text(schematic(title, ports, devices))
+    (outdir / f"{name}.sym").write_text(symbol(name, ports))
+    print(f"draw_schematic: {name}: {len(devices)} devices, {len(ports)} ports")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
