@@ -1,0 +1,35 @@
+# Doubler build
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := clock_gen comparator control pump_core divider reservoir
+SOURCES := $(wildcard $(CELLS:%=cells/src/%.cir))
+BUILT := $(SOURCES:cells/src/%.cir=%)
+
+.PHONY: all schematics netlists test regulation clean
+
+all: netlists
+
+# draw the schematics from the device lists
+schematics: $(BUILT:%=cells/%.sch)
+
+cells/%.sch cells/%.sym: cells/src/%.cir tools/draw_schematic.py
+	python3 tools/draw_schematic.py $< cells
+
+# netlist every leaf cell with the kit's xschemrc
+netlists: $(BUILT:%=build/netlist/%.spice)
+
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -n -s -x -q -o build/netlist $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
+	@grep -q '^.subckt $* ' $@ || (echo "no .subckt $* in $@"; exit 1)
+
+test: netlists
+	python3 -m pytest -q tests
+
+# main job: regulation at the typical corner
+regulation: netlists
+	signoff sim signoff/doubler.toml regulation --corner tt
+
+clean:
+	rm -rf build
