@@ -1,0 +1,31 @@
+* Start-up bench
+.param iload=200u
+.include $ROOT/spice/doubler.spice
+
+* supply ramp, inputs follow it
+Vdd vdd 0 pwl(0 0 0.1u 0 2.1u {vdd})
+Vclk clksrc 0 pulse(0 1 5n 100p 100p 9.9n 20n)
+Bclk clkamp 0 v=v(clksrc)*v(vdd)
+Rclk clkamp clk 200
+Vpd pdsrc 0 0
+Rpd pdsrc pd 200
+Vtest testsrc 0 0
+Rtest testsrc test 200
+Vref refsrc 0 {vref}
+Rref refsrc vref 10k
+
+Xdut vdd 0 vout clk vref pd test doubler
+
+* load through an ammeter, limited near 0 V
+Vload vout load 0
+Bload load 0 i={iload}*tanh(max(v(load),0)/0.1)
+
+.ic v(vout)=0
+.tran 100p 6u
+.control
+set num_threads=1
+save v(vout) v(vdd) v(xdut.xpump.top_a) v(xdut.xpump.top_b)
+run
+write startup.raw
+.endc
+.end

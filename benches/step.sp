@@ -1,0 +1,29 @@
+* Load step bench
+.include $ROOT/spice/doubler.spice
+
+* supply and inputs
+Vdd vdd 0 {vdd}
+Vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+Rclk clksrc clk 200
+Vpd pdsrc 0 0
+Rpd pdsrc pd 200
+Vtest testsrc 0 0
+Rtest testsrc test 200
+Vref refsrc 0 {vref}
+Rref refsrc vref 10k
+
+Xdut vdd 0 vout clk vref pd test doubler
+
+* 0 to 200 uA and back, 10 ns edges
+Vload vout load 0
+Istep load 0 pwl(0 0 1.5u 0 1.51u 200u 3.5u 200u 3.51u 0)
+
+.ic v(vout)=1.79 v(xdut.xctl.done)={vdd}
+.tran 100p 4.6u
+.control
+set num_threads=1
+save v(vout) i(vload)
+run
+write step.raw
+.endc
+.end

@@ -1,0 +1,32 @@
+* Wake bench
+.param iload=200u
+.include $ROOT/spice/doubler.spice
+
+* supply and inputs
+Vdd vdd 0 {vdd}
+Vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+Rclk clksrc clk 200
+Vpd pdsrc 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0)
+Rpd pdsrc pd 200
+Vtest testsrc 0 0
+Rtest testsrc test 200
+Vref refsrc 0 {vref}
+Rref refsrc vref 10k
+
+Xdut vdd 0 vout clk vref pd test doubler
+
+* load through an ammeter, limited near 0 V
+Vload vout load 0
+Bload load 0 i={iload}*tanh(max(v(load),0)/0.1)
+
+* discharged output
+.ic v(vout)=0
+
+.tran 100p 6u
+.control
+set num_threads=1
+save v(vout) v(vdd) v(pd) v(xdut.xpump.top_a) v(xdut.xpump.top_b)
+run
+write wake.raw
+.endc
+.end

@@ -1,0 +1,184 @@
+"""Waveform measurements"""
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement that the waveform does not allow."""
+
+
+def value_at(t, v, when):
+    """Value of v at time when, linearly interpolated."""
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"{when * 1e6:.4g} us is outside the run ({t[0] * 1e6:.4g} to {t[-1] * 1e6:.4g} us)")
+    return float(np.interp(when, t, v))
+
+
+def span(t, v, a, b):
+    """Samples of v on [a, b], with interpolated end points."""
+    if not t[0] <= a < b <= t[-1]:
+        raise MeasureError(
+            f"window {a * 1e6:.4g} to {b * 1e6:.4g} us is not inside the run ({t[0] * 1e6:.4g} to {t[-1] * 1e6:.4g} us)")
+    inside = (t > a) & (t < b)
+    times = np.concatenate(([a], t[inside], [b]))
+    values = np.concatenate(([value_at(t, v, a)], v[inside], [value_at(t, v, b)]))
+    return times, values
+
+
+def integral(t, v):
+    """Trapezoid integral of v over the samples t."""
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+def crossings(t, v, level, direction="both"):
+    """Times where v passes through level, linearly interpolated."""
+    above = v >= level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    if direction == "rise":
+        change = change[above[change + 1]]
+    elif direction == "fall":
+        change = change[~above[change + 1]]
+    elif direction != "both":
+        raise ValueError(f"direction must be rise, fall or both, not {direction!r}")
+    t0, t1, v0, v1 = t[change], t[change + 1], v[change], v[change + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def logic_edges(t, signal, supply, direction="both"):
+    """Crossings of a logic signal through half of its supply."""
+    return crossings(t, signal - supply / 2, 0.0, direction)
+
+
+def only(times, what):
+    """The single event in times, failing on none or several."""
+    if len(times) != 1:
+        raise MeasureError(f"expected one {what}, found {len(times)}")
+    return float(times[0])
+
+
+def worst(values, what):
+    """Largest of the values, failing when there are none."""
+    if len(values) == 0:
+        raise MeasureError(f"no {what} to judge")
+    return float(np.max(values))
+
+
+def mean(t, v, a, b):
+    """Time-weighted mean of v over [a, b]."""
+    times, values = span(t, v, a, b)
+    return integral(times, values) / (b - a)
+
+
+def minimum(t, v, a, b):
+    """Smallest value of v over [a, b]."""
+    return float(span(t, v, a, b)[1].min())
+
+
+def peak_to_peak(t, v, a, b):
+    """Largest minus smallest value of v over [a, b]."""
+    values = span(t, v, a, b)[1]
+    return float(values.max() - values.min())
+
+
+def charge(t, current, a, b):
+    """Integral of current over [a, b]."""
+    times, values = span(t, current, a, b)
+    return integral(times, values)
+
+
+def regulation_window(t, firings, load, least=3):
+    """First firing at or after the start time to the last firing, and the firings inside."""
+    # Start at 0 without load, because that run begins just below the threshold with
+    # the precharge over, and its packet interval of about 2 us leaves no time to settle.
+    start = 2e-6 if mean(t, load, t[0], t[-1]) >= 1e-6 else 0.0
+    inside = firings[firings >= start]
+    if len(inside) < least:
+        raise MeasureError(f"{len(inside)} firings after {start * 1e6:g} us, at least {least} needed")
+    return float(inside[0]), float(inside[-1]), len(inside)
+
+
+def ramp_start(t, supply, fraction=0.01):
+    """Last sample where the supply is below 1% of its final value."""
+    low = np.flatnonzero(supply < fraction * supply[-1])
+    if len(low) == 0:
+        raise MeasureError("the supply is never below 1% of its final value, so there is no ramp")
+    return float(t[low[-1]])
+
+
+def settle_time(t, v, start, band=0.02, tail=0.5e-6):
+    """Time from start to the last moment v is more than 2% from its final value (mean of the last 0.5 us)."""
+    end = t[-1]
+    if start >= end - tail:
+        raise MeasureError(f"the start event at {start * 1e6:.4g} us leaves no time to settle")
+    final = mean(t, v, end - tail, end)
+    times, values = span(t, v, start, end)
+    excess = np.abs(values - final) - band * abs(final)
+
+    # find where v last enters the band
+    outside = np.flatnonzero(excess > 0)
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise MeasureError("the signal never settles within 2% of its final value")
+    step = times[last + 1] - times[last]
+    enter = times[last] + excess[last] / (excess[last] - excess[last + 1]) * step
+    if enter >= end - tail:
+        raise MeasureError("the signal is still outside the 2% band at the start of the last 0.5 us")
+    return float(enter - start)
+
+
+def running_integral(t, v, when):
+    """Integral of v from the first sample to each time in when."""
+    areas = np.concatenate(([0.0], np.cumsum((v[1:] + v[:-1]) * np.diff(t) / 2)))
+    index = np.clip(np.searchsorted(t, when, side="right") - 1, 0, len(t) - 2)
+    values = np.interp(when, t, v)
+    return areas[index] + (when - t[index]) * (v[index] + values) / 2
+
+
+def trailing_average(t, v, when, width):
+    """Mean of v over [x - width, x] for each time x in when."""
+    if np.any(when - width < t[0]) or np.any(when > t[-1]):
+        raise MeasureError(f"a {width * 1e9:g} ns average runs outside the run")
+    return (running_integral(t, v, when) - running_integral(t, v, when - width)) / width
+
+
+def step_error(t, v, load, target, width=100e-9, after=1e-6):
+    """Largest distance of the trailing 100 ns average of v from target within 1 us of any load step."""
+    middle = (load.max() + load.min()) / 2
+    rises = crossings(t, load, middle, "rise")
+    falls = crossings(t, load, middle, "fall")
+    if len(rises) == 0 or len(falls) == 0:
+        raise MeasureError(f"load steps found: {len(rises)} up and {len(falls)} down, one of each needed")
+
+    errors = []
+    for step in np.concatenate((rises, falls)):
+        if step + after > t[-1]:
+            raise MeasureError(f"the run ends less than {after * 1e6:g} us after the step at {step * 1e6:.4g} us")
+        when = t[(t >= step) & (t <= step + after)]
+        errors.append(np.max(np.abs(trailing_average(t, v, when, width) - target)))
+    return worst(errors, "load step")
+
+
+def plateaus(t, current, level, keep=True, tolerance=0.05, hold=0.5e-6):
+    """Last 0.5 us of each interval where current stays within 5% of level (and keep holds)."""
+    near = (np.abs(current - level) <= tolerance * abs(level)) & keep
+    starts = np.flatnonzero(near & ~np.concatenate(([False], near[:-1])))
+    ends = np.flatnonzero(near & ~np.concatenate((near[1:], [False])))
+    windows = [(t[last] - hold, t[last]) for first, last in zip(starts, ends) if t[last] - t[first] >= hold]
+    if not windows:
+        raise MeasureError(f"the load never holds {level * 1e6:g} uA for {hold * 1e6:g} us")
+    return windows
+
+
+def plateau_means(t, v, current, level, keep=True):
+    """Mean of v over the end of each plateau of current at level."""
+    return [mean(t, v, a, b) for a, b in plateaus(t, current, level, keep)]
+
+
+def periodic_mean(t, v, rises, start):
+    """Mean of v over whole clock periods between the first and last rising edge after start."""
+    edges = rises[rises >= start]
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} clock edges after {start * 1e6:.4g} us, a whole period needs 2")
+    return mean(t, v, edges[0], edges[-1])

@@ -1,0 +1,158 @@
+"""Bench figures from ngspice raw files"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from doubler import measure, raw
+from doubler.measure import MeasureError
+
+VOUT_TARGET = 1.8
+VOUT_HOLD = 1.8
+PUMP_START = 60e-9
+PMOS_A = "i(@n.xdut.xmpo_a.nsg13_hv_pmos[ids])"
+PMOS_B = "i(@n.xdut.xmpo_b.nsg13_hv_pmos[ids])"
+
+
+def need(vectors, *names):
+    """The named vectors, failing on any that is missing or not finite."""
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise MeasureError(f"missing vector {', '.join(missing)}")
+    for name in names:
+        if not np.all(np.isfinite(vectors[name])):
+            raise MeasureError(f"{name} holds a NaN or infinity")
+    if names[0] == "time" and np.any(np.diff(vectors["time"]) <= 0):
+        raise MeasureError("time is not increasing")
+    return [vectors[name] for name in names]
+
+
+def regulation(vectors):
+    t, vout, vdd, vdd_current, load, phase = need(
+        vectors, "time", "v(vout)", "v(vdd)", "i(vdd)", "i(vload)", "v(xdut.ph_a)")
+    supply = -vdd_current
+    firings = measure.logic_edges(t, phase, vdd)
+    a, b, count = measure.regulation_window(t, firings, load)
+    yield "vout_avg", measure.mean(t, vout, a, b)
+    yield "vout_pp_mv", 1e3 * measure.peak_to_peak(t, vout, a, b)
+    yield "idd_ua", 1e6 * measure.mean(t, supply, a, b)
+    yield "efficiency_pct", 100 * measure.mean(t, vout * load, a, b) / measure.mean(t, vdd * supply, a, b)
+    yield "firings", count
+    yield "window_us", 1e6 * (b - a)
+
+
+def wake(vectors):
+    t, vout, pd, vdd, top_a, top_b = need(
+        vectors, "time", "v(vout)", "v(pd)", "v(vdd)", "v(xdut.xpump.top_a)", "v(xdut.xpump.top_b)")
+    release = measure.only(measure.logic_edges(t, pd, vdd, "fall"), "falling edge of PD")
+    yield "settle_us", 1e6 * measure.settle_time(t, vout, release)
+    yield "top_min_v", min(measure.minimum(t, top, release, t[-1]) for top in (top_a, top_b))
+
+
+def startup(vectors):
+    t, vout, vdd, top_a, top_b = need(
+        vectors, "time", "v(vout)", "v(vdd)", "v(xdut.xpump.top_a)", "v(xdut.xpump.top_b)")
+    ramp = measure.ramp_start(t, vdd)
+    yield "settle_us", 1e6 * measure.settle_time(t, vout, ramp)
+    yield "top_min_v", float(min(top_a.min(), top_b.min()))
+
+
+def step(vectors):
+    t, vout, load = need(vectors, "time", "v(vout)", "i(vload)")
+    yield "error_mv", 1e3 * measure.step_error(t, vout, load, VOUT_TARGET)
+
+
+def testmode(vectors):
+    t, vout, load, test, vdd = need(vectors, "time", "v(vout)", "i(vload)", "v(test)", "v(vdd)")
+
+    # End the plateaus where TEST falls, because the loop closes after that.
+    # The last plateau of each level is the most settled one.
+    open_loop = test > vdd / 2
+    v50 = measure.plateau_means(t, vout, load, 50e-6, open_loop)[-1]
+    v200 = measure.plateau_means(t, vout, load, 200e-6, open_loop)[-1]
+    i50 = measure.plateau_means(t, load, load, 50e-6, open_loop)[-1]
+    i200 = measure.plateau_means(t, load, load, 200e-6, open_loop)[-1]
+    yield "v50_v", v50
+    yield "v200_v", v200
+    yield "rout_ohm", (v50 - v200) / (i200 - i50)
+
+    leave = measure.only(measure.logic_edges(t, test, vdd, "fall"), "falling edge of TEST")
+    yield "vout_exit_v", measure.value_at(t, vout, leave + 2e-6)
+
+
+def powerdown(vectors):
+    t, vdd_current, clk, vdd = need(vectors, "time", "i(vdd)", "v(clk)", "v(vdd)")
+    rises = measure.logic_edges(t, clk, vdd, "rise")
+    yield "idd_ua", 1e6 * measure.periodic_mean(t, -vdd_current, rises, 1e-6)
+
+
+def pump(vectors):
+    t, delivered, vdd, pha, top_a, top_b, pmos_a, pmos_b = need(
+        vectors, "time", "i(vhold)", "v(vdd)", "v(pha)", "v(xdut.top_a)", "v(xdut.top_b)", PMOS_A, PMOS_B)
+
+    # Skip the first three periods for every figure, because the bootstrap
+    # capacitors start from the operating point and settle over two packets.
+    edges = measure.logic_edges(t, pha, vdd)
+    rises = measure.logic_edges(t, pha, vdd, "rise")
+    falls = measure.logic_edges(t, pha, vdd, "fall")
+    edges, rises, falls = (times[times >= PUMP_START] for times in (edges, rises, falls))
+
+    current = measure.periodic_mean(t, delivered, rises, PUMP_START)
+    yield "delivered_ua", 1e6 * current
+
+    # half A charges while PH_A is low, half B while it is high
+    shortfalls = [measure.value_at(t, vdd, x) - measure.value_at(t, top_a, x) for x in rises]
+    shortfalls += [measure.value_at(t, vdd, x) - measure.value_at(t, top_b, x) for x in falls]
+    yield "shortfall_mv", 1e3 * measure.worst(shortfalls, "charge phase")
+
+    # The PSP ids probe reads positive whichever way the channel conducts, so
+    # current counts as returned only while the top plate is below the 1.8 V hold.
+    packet = current * np.mean(np.diff(edges))
+    returned = [measure.charge(t, np.where(top < VOUT_HOLD, np.abs(pmos), 0.0), a, b)
+                for pmos, top in ((pmos_a, top_a), (pmos_b, top_b)) for a, b in zip(edges[:-1], edges[1:])]
+    yield "reverse_pct", 100 * measure.worst(returned, "half period") / packet
+
+
+BENCHES = {bench.__name__: bench for bench in (regulation, wake, startup, step, testmode, powerdown, pump)}
+
+
+def number(value):
+    """A figure as printed."""
+    return str(value) if isinstance(value, int) else f"{value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m doubler.post", description="Print the figures of one bench run.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder holding BENCH.raw (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"post {args.bench}: give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+
+    # read the run
+    path = Path(folder) / f"{args.bench}.raw"
+    try:
+        vectors = raw.read(path)
+        points = len(next(iter(vectors.values())))
+        print(f"post {args.bench}: {len(vectors)} vectors of {points} points from {path}", file=sys.stderr)
+
+        # print each figure as soon as it is known
+        for name, value in BENCHES[args.bench](vectors):
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not a number")
+            print(f"{name} = {number(value)}", flush=True)
+    except (raw.RawError, MeasureError, ArithmeticError) as error:
+        print(f"post {args.bench}: failed, {error}", file=sys.stderr)
+        return 1
+    print(f"post {args.bench}: done", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,247 @@
+"""Bench figure tests"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import figures, pulses, toggles, write_raw
+from doubler import post
+
+ROOT = Path(__file__).parent.parent
+PMOS_A = "i(@n.xdut.xmpo_a.nsg13_hv_pmos[ids])"
+PMOS_B = "i(@n.xdut.xmpo_b.nsg13_hv_pmos[ids])"
+
+
+def run(bench, folder, capsys):
+    """Exit code and figures of one post run."""
+    code = post.main([bench, "--dir", str(folder)])
+    out = capsys.readouterr().out
+    found = figures(out)
+    print(f"{bench}: exit {code}, {found}")
+    return code, found
+
+
+def regulation_run(load, edges):
+    """6 us at 1.2 V and 250 uA, with VOUT at 1.7 V to 2 us and then 1.8 V with a 20 mV sine of 0.5 us period."""
+    t = np.linspace(0, 6e-6, 6001)
+    vout = np.where(t < 2e-6, 1.7, 1.8 + 0.02 * np.sin(2 * np.pi * (t - 2e-6) / 0.5e-6))
+    return {"time": t, "v(vout)": vout, "v(vdd)": np.full_like(t, 1.2), "i(vdd)": np.full_like(t, -250e-6),
+            "i(vload)": np.full_like(t, load), "v(xdut.ph_a)": toggles(t, edges, 1.2)}
+
+
+def test_regulation_under_load(tmp_path, capsys):
+    write_raw(tmp_path / "regulation.raw", regulation_run(100e-6, 0.25e-6 + 0.5e-6 * np.arange(12)))
+    code, found = run("regulation", tmp_path, capsys)
+    assert code == 0
+    assert found["vout_avg"] == pytest.approx(1.8, abs=1e-5)
+    assert found["vout_pp_mv"] == pytest.approx(40, abs=0.05)
+    assert found["idd_ua"] == pytest.approx(250, rel=1e-4)
+    assert found["efficiency_pct"] == pytest.approx(60, rel=1e-4)
+    assert found["firings"] == 8
+    assert found["window_us"] == pytest.approx(3.5, abs=1e-4)
+
+
+def test_regulation_no_load(tmp_path, capsys):
+    write_raw(tmp_path / "regulation.raw", regulation_run(0.0, 0.25e-6 + 0.5e-6 * np.arange(12)))
+    code, found = run("regulation", tmp_path, capsys)
+    expected = (1.7 * 1.75e-6 + 1.8 * 3.75e-6 + 0.02 * 0.5e-6 / np.pi) / 5.5e-6
+    assert code == 0
+    assert found["vout_avg"] == pytest.approx(expected, abs=2e-5)
+    assert found["vout_pp_mv"] == pytest.approx(120, abs=0.05)
+    assert found["efficiency_pct"] == 0
+    assert found["firings"] == 12
+    assert found["window_us"] == pytest.approx(5.5, abs=1e-4)
+
+
+def test_regulation_too_few_firings(tmp_path, capsys):
+    write_raw(tmp_path / "regulation.raw", regulation_run(100e-6, [0.25e-6, 0.75e-6, 2.25e-6, 2.75e-6]))
+    code, found = run("regulation", tmp_path, capsys)
+    assert code == 1
+    assert found == {}
+
+
+def top_plates(t, low_a, low_b, early):
+    """Top plates at 1.2 V with dips to early at 0.5 us and to the given lows after 3 us."""
+    top_a = 1.2 - pulses(t, [0.5e-6], 0.2e-6, 1.2 - early) - pulses(t, [3.5e-6], 0.2e-6, 1.2 - low_a)
+    top_b = 1.2 - pulses(t, [4e-6], 0.2e-6, 1.2 - low_b)
+    return top_a, top_b
+
+
+@pytest.mark.parametrize("low_a, low_b", [(0.95, 1.05), (1.05, 0.95)])
+def test_wake(tmp_path, capsys, low_a, low_b):
+    # PD rises at 0.2 us and falls at 1 us, and VOUT settles with tau = 0.4 us
+    t = np.linspace(0, 6e-6, 6001)
+    vout = 1.8 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / 0.4e-6))
+    top_a, top_b = top_plates(t, low_a, low_b, -0.3)
+    vectors = {"time": t, "v(vout)": vout, "v(pd)": toggles(t, [0.2e-6, 1e-6], 1.2), "v(vdd)": np.full_like(t, 1.2),
+               "v(xdut.xpump.top_a)": top_a, "v(xdut.xpump.top_b)": top_b}
+    write_raw(tmp_path / "wake.raw", vectors)
+    code, found = run("wake", tmp_path, capsys)
+    assert code == 0
+    assert found["settle_us"] == pytest.approx(0.4 * np.log(50), abs=2e-3)
+    assert found["top_min_v"] == pytest.approx(0.95, abs=1e-6)
+
+
+@pytest.mark.parametrize("low_a, low_b", [(-0.05, 0.3), (0.3, -0.05)])
+def test_startup(tmp_path, capsys, low_a, low_b):
+    # VDD ramps from 0.5 us (last sample below 12 mV at 0.501 us) and VOUT rises from 0.6 us
+    t = np.linspace(0, 6e-6, 6001)
+    vdd = np.interp(t, [0, 0.5e-6, 0.65e-6, 6e-6], [0, 0, 1.2, 1.2])
+    vout = 1.8 * (1 - np.exp(-np.clip(t - 0.6e-6, 0, None) / 0.4e-6))
+    top_a, top_b = top_plates(t, low_a, low_b, 1.2)
+    vectors = {"time": t, "v(vout)": vout, "v(vdd)": vdd,
+               "v(xdut.xpump.top_a)": top_a, "v(xdut.xpump.top_b)": top_b}
+    write_raw(tmp_path / "startup.raw", vectors)
+    code, found = run("startup", tmp_path, capsys)
+    assert code == 0
+    assert found["settle_us"] == pytest.approx(0.099 + 0.4 * np.log(50), abs=2e-3)
+    assert found["top_min_v"] == pytest.approx(-0.05, abs=1e-6)
+
+
+@pytest.mark.parametrize("up, down", [(-0.030, 0.040), (0.040, -0.030)])
+def test_step(tmp_path, capsys, up, down):
+    # 400 ns of error after the 0 to 200 uA step at 1 us, 50 ns after the step back at 3 us, or the reverse
+    t = np.linspace(0, 5e-6, 5001)
+    load = np.interp(t, [0, 0.999e-6, 1.001e-6, 2.999e-6, 3.001e-6, 5e-6], [0, 0, 200e-6, 200e-6, 0, 0])
+    long_first = up == -0.030
+    vout = 1.8 + up * ((t >= 1.1e-6) & (t < (1.5e-6 if long_first else 1.15e-6))) \
+        + down * ((t >= 3.1e-6) & (t < (3.15e-6 if long_first else 3.5e-6)))
+    write_raw(tmp_path / "step.raw", {"time": t, "v(vout)": vout, "i(vload)": load})
+    code, found = run("step", tmp_path, capsys)
+    assert code == 0
+    assert found["error_mv"] == pytest.approx(30, abs=0.3)
+
+
+def mode_run(stop):
+    """51 uA to 3 us and 198 uA after, TEST falling at 6 us, VOUT at 1.85 V, then 1.70 V, then rising 50 mV/us."""
+    t = np.linspace(0, stop, int(stop / 1e-9) + 1)
+    load = np.interp(t, [0, 3e-6, 3.002e-6, stop], [51e-6, 51e-6, 198e-6, 198e-6])
+    vout = np.select([t < 1e-6, t < 3.01e-6, t < 4e-6, t < 6e-6],
+                     [1.9, 1.85, 1.65, 1.70], 1.70 + 0.05 * (t - 6e-6) / 1e-6)
+    return {"time": t, "v(vout)": vout, "i(vload)": load,
+            "v(test)": toggles(t, [0.1e-6, 6e-6], 1.2), "v(vdd)": np.full_like(t, 1.2)}
+
+
+def test_testmode(tmp_path, capsys):
+    write_raw(tmp_path / "testmode.raw", mode_run(8.5e-6))
+    code, found = run("testmode", tmp_path, capsys)
+    assert code == 0
+    assert found["v50_v"] == pytest.approx(1.85, abs=1e-6)
+    assert found["v200_v"] == pytest.approx(1.70, abs=1e-6)
+    assert found["rout_ohm"] == pytest.approx(0.15 / 147e-6, rel=1e-4)
+    assert found["vout_exit_v"] == pytest.approx(1.80, abs=1e-6)
+
+
+def test_testmode_ends_too_soon(tmp_path, capsys):
+    write_raw(tmp_path / "testmode.raw", mode_run(7.5e-6))
+    code, found = run("testmode", tmp_path, capsys)
+    assert code == 1
+    assert "rout_ohm" in found and "vout_exit_v" not in found
+
+
+def test_powerdown(tmp_path, capsys):
+    # 0.2 uA plus 50 fC after each rising CLK edge, and an extra 10 uA before 1 us
+    t = np.linspace(0, 3e-6, 30001)
+    rises = 5e-9 + 20e-9 * np.arange(150)
+    clk = toggles(t, np.sort(np.concatenate((rises, rises + 10e-9))), 1.32)
+    supply = 0.2e-6 + pulses(t, rises + 1.5e-9, 1e-9, 100e-6) + np.where(t < 1e-6, 10e-6, 0)
+    vectors = {"time": t, "i(vdd)": -supply, "v(clk)": clk, "v(vdd)": np.full_like(t, 1.32)}
+    write_raw(tmp_path / "powerdown.raw", vectors)
+    code, found = run("powerdown", tmp_path, capsys)
+    assert code == 0
+    assert found["idd_ua"] == pytest.approx(2.7, rel=1e-3)
+
+
+def pump_run(lows_a, lows_b, reverse_a, reverse_b):
+    """60 ns of the pump core, PH_A rising at 2.05, 22.05 and 42.05 ns and falling 10 ns later, 700 uA after 20 ns."""
+    t = np.linspace(0, 60e-9, 6001)
+    rises = np.array([2.05e-9, 22.05e-9, 42.05e-9])
+    falls = rises + 10e-9
+
+    # each top plate holds a known value around the end of its charge phase and 2.3 V otherwise
+    def plate(ends, lows, others):
+        corners, levels = [], []
+        for time, level in sorted(list(zip(ends, lows)) + [(x, 2.3) for x in others]):
+            corners += [time - 1e-9, time + 1e-9]
+            levels += [level, level]
+        return np.interp(t, corners, levels)
+
+    top_a = plate(rises, [1.0, *lows_a], falls)
+    top_b = plate(falls, [1.0, *lows_b], rises)
+
+    # forward current of 2 mA in both halves, returned current while a top plate sits low
+    returned_a = pulses(t, [3e-9, 24e-9], 0.2e-9, reverse_a) * (top_a < 1.8)
+    returned_b = pulses(t, [5e-9, 35e-9], 0.2e-9, reverse_b) * (top_b < 1.8)
+    forward_a = 2e-3 * (top_a > 1.8)
+    forward_b = 2e-3 * (top_b > 1.8)
+    return {"time": t, "i(vhold)": np.where(t < 20e-9, 2e-3, 700e-6), "v(vdd)": np.full_like(t, 1.2),
+            "v(pha)": toggles(t, np.sort(np.concatenate((rises, falls))), 1.2),
+            "v(xdut.top_a)": top_a, "v(xdut.top_b)": top_b,
+            PMOS_A: forward_a + returned_a, PMOS_B: forward_b + returned_b}
+
+
+@pytest.mark.parametrize("lows_a, lows_b, reverse_a, reverse_b", [
+    ((1.17, 1.15), (1.16, 1.18), 1e-3, 2e-3),
+    ((1.17, 1.18), (1.15, 1.16), 2e-3, 1e-3),
+])
+def test_pump(tmp_path, capsys, monkeypatch, lows_a, lows_b, reverse_a, reverse_b):
+    # shorten the skipped start so that the 60 ns synthetic run keeps two periods
+    monkeypatch.setattr(post, "PUMP_START", 20e-9)
+    write_raw(tmp_path / "pump.raw", pump_run(lows_a, lows_b, reverse_a, reverse_b))
+    code, found = run("pump", tmp_path, capsys)
+    assert code == 0
+    assert found["delivered_ua"] == pytest.approx(700, rel=1e-6)
+    assert found["shortfall_mv"] == pytest.approx(50, abs=1e-3)
+    assert found["reverse_pct"] == pytest.approx(100 * 0.2e-12 / 7e-12, rel=1e-3)
+
+
+def test_missing_file(tmp_path, capsys):
+    code, found = run("step", tmp_path, capsys)
+    assert "cannot read" in capsys.readouterr().err or code == 1
+    assert code == 1 and found == {}
+
+
+def test_missing_vector(tmp_path, capsys):
+    t = np.linspace(0, 5e-6, 501)
+    write_raw(tmp_path / "step.raw", {"time": t, "v(vout)": np.full_like(t, 1.8)})
+    code, found = run("step", tmp_path, capsys)
+    assert code == 1 and found == {}
+
+
+def test_nan_vector(tmp_path, capsys):
+    vectors = regulation_run(100e-6, 0.25e-6 + 0.5e-6 * np.arange(12))
+    vectors["v(vout)"][3000] = np.nan
+    write_raw(tmp_path / "regulation.raw", vectors)
+    code, found = run("regulation", tmp_path, capsys)
+    assert code == 1 and found == {}
+
+
+@pytest.mark.parametrize("damage", ["truncate", "garble"])
+def test_damaged_file(tmp_path, capsys, damage):
+    path = write_raw(tmp_path / "regulation.raw", regulation_run(100e-6, 0.25e-6 + 0.5e-6 * np.arange(12)))
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2] if damage == "truncate" else data.replace(b"No. Points", b"No Points"))
+    code, found = run("regulation", tmp_path, capsys)
+    assert code == 1 and found == {}
+
+
+def test_command_line_uses_signoff_dir(tmp_path):
+    write_raw(tmp_path / "regulation.raw", regulation_run(100e-6, 0.25e-6 + 0.5e-6 * np.arange(12)))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "doubler.post", "regulation"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    print(result.stderr.strip())
+    assert result.returncode == 0
+    assert list(figures(result.stdout)) == ["vout_avg", "vout_pp_mv", "idd_ua", "efficiency_pct", "firings", "window_us"]
+    assert all(" = " in line for line in result.stdout.splitlines())
+    assert " = " not in result.stderr
+
+    (tmp_path / "regulation.raw").unlink()
+    result = subprocess.run([sys.executable, "-m", "doubler.post", "regulation"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    print(result.stderr.strip())
+    assert result.returncode == 1 and result.stdout == ""
