@@ -20,7 +20,7 @@ Vload vout load 0
 Bload load 0 i={iload}*tanh(max(v(load),0)/0.1)
 
 * start just below the threshold with the precharge finished
-.ic v(vout)=1.79 v(xdut.xctl.done)={vdd}
+.ic v(vout)=1.79 v(xdut.xctl.done)={vdd} v(xdut.xctl.tl)=0
 
 .tran 100p 6u
 .control

@@ -18,7 +18,7 @@ Xdut vdd 0 vout clk vref pd test doubler
 Vload vout load 0
 Istep load 0 pwl(0 0 1.5u 0 1.51u 200u 3.5u 200u 3.51u 0)
 
-.ic v(vout)=1.79 v(xdut.xctl.done)={vdd}
+.ic v(vout)=1.79 v(xdut.xctl.done)={vdd} v(xdut.xctl.tl)=0
 .tran 100p 4.6u
 .control
 set num_threads=1

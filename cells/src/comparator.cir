@@ -12,10 +12,10 @@ XMdu2 VDD SAMPLE SWING VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; follower: stops a Vt
 XMdm_fb SWING VFB SWING VSS sg13_lv_nmos w=2u l=1.5u ng=1 ; input-pair gate area, cancels its channel charge
 XMdm_ref SWING VREF SWING VSS sg13_lv_nmos w=2u l=1.5u ng=1 ; input-pair gate area, cancels its channel charge
 * cross-coupled inverters
-XMln_fb OFB OREF DFB VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMln_ref OREF OFB DREF VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMlp_fb OFB OREF VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMlp_ref OREF OFB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMln_fb OFB OREF DFB VSS sg13_lv_nmos w=3u l=0.4u ng=1 ; 1.2 um2, minimum latch gave 20 mV sigma offset
+XMln_ref OREF OFB DREF VSS sg13_lv_nmos w=3u l=0.4u ng=1 ; 1.2 um2, minimum latch gave 20 mV sigma offset
+XMlp_fb OFB OREF VDD VDD sg13_lv_pmos w=1u l=0.26u ng=1 ; regenerates after the NMOS pair, kept small for current
+XMlp_ref OREF OFB VDD VDD sg13_lv_pmos w=1u l=0.26u ng=1
 * reset to VDD
 XMro_fb OFB SAMPLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMro_ref OREF SAMPLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
