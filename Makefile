@@ -5,7 +5,10 @@ CELLS := clock_gen comparator control pump_core divider reservoir
 SOURCES := $(wildcard $(CELLS:%=cells/src/%.cir))
 BUILT := $(SOURCES:cells/src/%.cir=%)
 
-.PHONY: all schematics netlists test regulation clean
+.PHONY: all setup schematics netlists test regulation clean
+
+# keep the generated schematics and symbols
+.SECONDARY:
 
 all: netlists
 
@@ -24,11 +27,15 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	    -n -s -x -q -o build/netlist $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
 	@grep -q '^.subckt $* ' $@ || (echo "no .subckt $* in $@"; exit 1)
 
-test: netlists
+# install the Python packages the measurements import
+setup:
+	@python3 -c 'import numpy, scipy, pytest' 2>/dev/null || python3 -m pip install -q numpy scipy pytest
+
+test: setup netlists
 	python3 -m pytest -q tests
 
 # main job: regulation at the typical corner
-regulation: netlists
+regulation: setup netlists
 	signoff sim signoff/doubler.toml regulation --corner tt
 
 clean:

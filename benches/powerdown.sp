@@ -1,7 +1,7 @@
 * Power-down bench
 .include $ROOT/spice/doubler.spice
 
-* supply and inputs, clock running
+* supply and inputs, power-down from the start, clock running
 Vdd vdd 0 {vdd}
 Vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk clksrc clk 200
@@ -14,6 +14,7 @@ Rref refsrc vref 10k
 
 Xdut vdd 0 vout clk vref pd test doubler
 
+* discharged output
 .ic v(vout)=0
 .tran 100p 1.5u
 .control

@@ -17,7 +17,7 @@ Xdut vdd 0 vout clk vref pd test doubler
 
 * load through an ammeter
 Vload vout load 0
-Bload load 0 i={iload}*tanh(max(v(load),0)/0.1)
+Bload load 0 i={iload}*0.5*(1+tanh((v(load)-0.2)/0.05))
 
 * start just below the threshold with the precharge finished
 .ic v(vout)=1.79 v(xdut.xctl.done)={vdd} v(xdut.xctl.tl)=0

@@ -16,9 +16,9 @@ Rref refsrc vref 10k
 
 Xdut vdd 0 vout clk vref pd test doubler
 
-* load through an ammeter, limited near 0 V
+* load through an ammeter, smoothly off below 0.2 V
 Vload vout load 0
-Bload load 0 i={iload}*tanh(max(v(load),0)/0.1)
+Bload load 0 i={iload}*0.5*(1+tanh((v(load)-0.2)/0.05))
 
 .ic v(vout)=0
 .tran 100p 6u

@@ -2,7 +2,7 @@
 .param iload=200u
 .include $ROOT/spice/doubler.spice
 
-* supply and inputs
+* supply and inputs, power-down from the start
 Vdd vdd 0 {vdd}
 Vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk clksrc clk 200
@@ -15,9 +15,9 @@ Rref refsrc vref 10k
 
 Xdut vdd 0 vout clk vref pd test doubler
 
-* load through an ammeter, limited near 0 V
+* load through an ammeter, smoothly off below 0.2 V
 Vload vout load 0
-Bload load 0 i={iload}*tanh(max(v(load),0)/0.1)
+Bload load 0 i={iload}*0.5*(1+tanh((v(load)-0.2)/0.05))
 
 * discharged output
 .ic v(vout)=0
