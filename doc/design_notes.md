@@ -19,3 +19,29 @@ Each entry is a failure met while the doubler was built, with its cause and the 
 **Bottom-plate driver leakage at fast and 85 C.** The final PMOS of each bottom-plate driver leaks 4.3 nA/um at L = 0.13 um at ff and 85 C. It takes L = 0.25 um (0.69 nA/um), and its width went to 112 um to keep its on-resistance at slow.
 
 **Top plate above the well rail for a moment.** When a bottom plate rises, the top plate rises to about 0.6 V above VMAX before the output PMOS gate falls, so the PMOS drain-to-well junction is forward-biased for a fraction of a nanosecond. The reverse charge through the output PMOS stays zero in the pump bench, and the well rail is fed from VOUT through a 2 pF decoupling capacitor. This is open as a layout concern for the drawn core (substrate and well taps beside the output PMOS).
+
+## Comparator
+
+**Wrong decisions 2 mV from the threshold.** The first StrongARM decided wrongly for inputs up to 2 mV apart, because the input pair's channel charge kicked back onto VFB and VREF as SAMPLE rose. Dummy devices with drain and source tied to the tail node (SWING) now take the opposite charge.
+
+**Dummy current.** The dummies first hung on a node that drew DC current from the inputs. They now sit on a follower, so the inputs see only gate capacitance.
+
+**Offset of 20 mV at VFB.** The minimum-size latch gave an offset sigma of 19.9 mV at VFB in the 10-seed comparator_offset run at tt, about 40 mV at VOUT, which used up the whole accuracy budget. The latch was enlarged (NMOS 3 um / 0.4 um, PMOS 1 um / 0.26 um), and the same run gives 6.8 mV. The decision time at slow is now 1.24 ns, which still fits the half period.
+
+## Clock generator and control
+
+**Lopsided SAMPLE pulse.** The first delay chain was built from stages of one polarity, so the rising and falling delays differed and SAMPLE was much wider on one edge of CLK than on the other. The chain now alternates stage polarity.
+
+**FIRE came too late.** The advance signal (ADV) that lets control latch DECIDE came too late to leave FIRE its 1 ns before the next CLK edge. The ADV tap now follows SAMPLE by about 0.6 ns, through a long-channel stage that limits its spread over corners.
+
+**Power-down leakage in clock_gen.** With PD high the gated chain still leaked through its foot devices. They took a PD-driven foot and a longer channel.
+
+**Counter lost its state at fast.** Stage 4 of the counter in control dropped its value at the fast corner. Each stage now has its own local clock inverters, and its feedback is weak enough to lose to the input path while the two clock phases overlap.
+
+## Benches
+
+**Comparisons read as redirections.** In an ngspice control block, `<` and `>` redirect output to a file. Measures and conditions use `lt` and `gt`.
+
+**Load source gave NaN at 0 V.** A load written with `max(v(load),0)` made the operating point fail with the output at 0 V. The load is now a smooth tanh that turns off below 0.2 V.
+
+**Power-down current decayed through the run.** With `uic` the supply current started from an unsolved state and decayed through the whole window, so it read high and depended on the run length. The powerdown bench now starts from a DC operating point with only VOUT set.
