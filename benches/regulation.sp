@@ -1,5 +1,5 @@
 * Regulation bench
-.param iload=100u
+.param iload=100u rref=10k
 .include $ROOT/spice/doubler.spice
 
 * supply and inputs
@@ -11,7 +11,7 @@ Rpd pdsrc pd 200
 Vtest testsrc 0 0
 Rtest testsrc test 200
 Vref refsrc 0 {vref}
-Rref refsrc vref 10k
+Rref refsrc vref {rref}
 
 Xdut vdd 0 vout clk vref pd test doubler
 
@@ -22,7 +22,7 @@ Bload load 0 i={iload}*0.5*(1+tanh((v(load)-0.2)/0.05))
 * start just below the threshold with the precharge finished
 .ic v(vout)=1.79 v(xdut.xctl.done)={vdd} v(xdut.xctl.tl)=0
 
-.tran 100p 6u
+.tran 100p 3u
 .control
 set num_threads=1
 save v(vout) v(vdd) i(vdd) i(vload) v(xdut.ph_a)

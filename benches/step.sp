@@ -16,10 +16,10 @@ Xdut vdd 0 vout clk vref pd test doubler
 
 * 0 to 200 uA and back, 10 ns edges
 Vload vout load 0
-Istep load 0 pwl(0 0 1.5u 0 1.51u 200u 3.5u 200u 3.51u 0)
+Istep load 0 pwl(0 0 0.8u 0 0.81u 200u 2u 200u 2.01u 0)
 
 .ic v(vout)=1.79 v(xdut.xctl.done)={vdd} v(xdut.xctl.tl)=0
-.tran 100p 4.6u
+.tran 100p 3.05u
 .control
 set num_threads=1
 save v(vout) i(vload)

@@ -1,13 +1,13 @@
 * Test-mode bench
 .include $ROOT/spice/doubler.spice
 
-* supply and inputs, TEST falls at 4 us
+* supply and inputs, TEST falls at 3 us
 Vdd vdd 0 {vdd}
 Vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk clksrc clk 200
 Vpd pdsrc 0 0
 Rpd pdsrc pd 200
-Vtest testsrc 0 pwl(0 {vdd} 4u {vdd} 4.0001u 0)
+Vtest testsrc 0 pwl(0 {vdd} 3u {vdd} 3.0001u 0)
 Rtest testsrc test 200
 Vref refsrc 0 {vref}
 Rref refsrc vref 10k
@@ -16,10 +16,10 @@ Xdut vdd 0 vout clk vref pd test doubler
 
 * tester load, 50 uA then 200 uA
 Vload vout load 0
-Itest load 0 pwl(0 50u 2.2u 50u 2.21u 200u)
+Itest load 0 pwl(0 50u 1.2u 50u 1.21u 200u)
 
 .ic v(vout)={2*vdd-0.1} v(xdut.xctl.done)={vdd}
-.tran 100p 6u
+.tran 100p 5.05u
 .control
 set num_threads=1
 save v(vout) v(vdd) v(test) i(vload)

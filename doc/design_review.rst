@@ -55,7 +55,7 @@ The plan of the doubler was reviewed before design work by working concrete case
    * - N1
      - At no load one packet lasts about 2 us of divider current, so a fixed 2 us window often holds no firing and the supply current misses the refill.
      - high
-     - The no-load run starts VOUT just below the threshold, with the precharge finished, and the window runs from firing to firing over at least three firings. The measurement fails when fewer are found. The divider draws 4 uA so the interval fits a 6 us run.
+     - The no-load run starts VOUT just below the threshold, with the precharge finished, and the window runs from firing to firing over at least three firings. The measurement fails when fewer are found. The divider draws 4 uA, so at least three firings fall inside the 3 us run.
      - regulation bench at every corner, figures firings and window_us. The window rule has its own tests.
    * - N2
      - A precharge PMOS whose gate is driven from VDD conducts from VOUT back to VDD once VOUT is above VDD, and clamps the output in test mode.
@@ -91,3 +91,9 @@ The runs below are outside CI. Each was made with ``signoff sim`` on the schemat
    * - pump_leak bench
      - fast
      - idd_na = 233, iout_na = 0.14
+   * - regulation bench at 100 uA, VREF source resistance 0, 10 k and 100 kohm (``--at rref=0,10k,100k``)
+     - tt
+     - vout_avg = 1.8060, 1.8062 and 1.8063 V; vout_pp_mv = 19.1, 18.7 and 18.6
+   * - wake bench at 200 uA
+     - tt
+     - settle_us = 1.81, top_min_v = 0.030

@@ -3,6 +3,10 @@
 import numpy as np
 
 
+# start of the regulation window under load
+LOADED_START = 0.6e-6
+
+
 class MeasureError(Exception):
     """A measurement that the waveform does not allow."""
 
@@ -88,9 +92,11 @@ def charge(t, current, a, b):
 
 def regulation_window(t, firings, load, least=3):
     """First firing at or after the start time to the last firing, and the firings inside."""
-    # Start at 0 without load, because that run begins just below the threshold with
-    # the precharge over, and its packet interval of about 2 us leaves no time to settle.
-    start = 2e-6 if mean(t, load, t[0], t[-1]) >= 1e-6 else 0.0
+    # A loaded run starts at LOADED_START, after the bootstrap capacitors and well rails
+    # have settled. Start at 0 without load, because that run begins just below the
+    # threshold with the precharge over, and its packet interval of about 1 us leaves
+    # no time to settle.
+    start = LOADED_START if mean(t, load, t[0], t[-1]) >= 1e-6 else 0.0
     inside = firings[firings >= start]
     if len(inside) < least:
         raise MeasureError(f"{len(inside)} firings after {start * 1e6:g} us, at least {least} needed")

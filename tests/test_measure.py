@@ -78,7 +78,7 @@ def test_charge():
 
 
 @pytest.mark.parametrize("load, first, count", [(0.0, 0.25e-6, 12), (0.5e-6, 0.25e-6, 12),
-                                                (1e-6, 2.25e-6, 8), (100e-6, 2.25e-6, 8)])
+                                                (1e-6, 0.75e-6, 11), (100e-6, 0.75e-6, 11)])
 def test_regulation_window_start(load, first, count):
     t = np.linspace(0, 6e-6, 61)
     firings = 0.25e-6 + 0.5e-6 * np.arange(12)
@@ -90,10 +90,10 @@ def test_regulation_window_start(load, first, count):
 def test_regulation_window_needs_three_firings():
     t = np.linspace(0, 6e-6, 61)
     load = np.full_like(t, 100e-6)
-    measure.regulation_window(t, np.array([1e-6, 2e-6, 3e-6, 4e-6]), load)
-    print("two firings after 2 us fail")
+    measure.regulation_window(t, np.array([0.5e-6, 1e-6, 3e-6, 4e-6]), load)
+    print("two firings after 0.6 us fail")
     with pytest.raises(MeasureError, match="2 firings"):
-        measure.regulation_window(t, np.array([1e-6, 1.5e-6, 3e-6, 4e-6]), load)
+        measure.regulation_window(t, np.array([0.2e-6, 0.5e-6, 3e-6, 4e-6]), load)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

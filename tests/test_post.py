@@ -26,39 +26,45 @@ def run(bench, folder, capsys):
 
 
 def regulation_run(load, edges):
-    """6 us at 1.2 V and 250 uA, with VOUT at 1.7 V to 2 us and then 1.8 V with a 20 mV sine of 0.5 us period."""
-    t = np.linspace(0, 6e-6, 6001)
-    vout = np.where(t < 2e-6, 1.7, 1.8 + 0.02 * np.sin(2 * np.pi * (t - 2e-6) / 0.5e-6))
+    """3 us at 1.2 V and 250 uA, with VOUT at 1.7 V to 0.6 us and then 1.8 V with a 20 mV sine of 0.25 us period."""
+    t = np.linspace(0, 3e-6, 3001)
+    vout = np.where(t < 0.6e-6, 1.7, 1.8 + 0.02 * np.sin(2 * np.pi * (t - 0.6e-6) / 0.25e-6))
     return {"time": t, "v(vout)": vout, "v(vdd)": np.full_like(t, 1.2), "i(vdd)": np.full_like(t, -250e-6),
             "i(vload)": np.full_like(t, load), "v(xdut.ph_a)": toggles(t, edges, 1.2)}
 
 
+FIRINGS = 0.4e-6 + 0.25e-6 * np.arange(11)
+
+
 def test_regulation_under_load(tmp_path, capsys):
-    write_raw(tmp_path / "regulation.raw", regulation_run(100e-6, 0.25e-6 + 0.5e-6 * np.arange(12)))
+    write_raw(tmp_path / "regulation.raw", regulation_run(100e-6, FIRINGS))
     code, found = run("regulation", tmp_path, capsys)
     assert code == 0
     assert found["vout_avg"] == pytest.approx(1.8, abs=1e-5)
     assert found["vout_pp_mv"] == pytest.approx(40, abs=0.05)
     assert found["idd_ua"] == pytest.approx(250, rel=1e-4)
     assert found["efficiency_pct"] == pytest.approx(60, rel=1e-4)
-    assert found["firings"] == 8
-    assert found["window_us"] == pytest.approx(3.5, abs=1e-4)
+    assert found["firings"] == 10
+    assert found["window_us"] == pytest.approx(2.25, abs=1e-4)
 
 
 def test_regulation_no_load(tmp_path, capsys):
-    write_raw(tmp_path / "regulation.raw", regulation_run(0.0, 0.25e-6 + 0.5e-6 * np.arange(12)))
+    write_raw(tmp_path / "regulation.raw", regulation_run(0.0, FIRINGS))
     code, found = run("regulation", tmp_path, capsys)
-    expected = (1.7 * 1.75e-6 + 1.8 * 3.75e-6 + 0.02 * 0.5e-6 / np.pi) / 5.5e-6
+    # 0.2 us at 1.7 V, then 2.3 us at 1.8 V over 9.2 sine periods, of which the last 0.2 period adds area
+    tail = 0.02 * 0.25e-6 / (2 * np.pi) * (1 - np.cos(2 * np.pi * 0.2))
+    # the trapezoid across the sampled step from 1.7 to 1.8 V adds half a 1 ns sample at 0.1 V
+    expected = (1.7 * 0.2e-6 + 1.8 * 2.3e-6 + tail + 0.1 * 0.5e-9) / 2.5e-6
     assert code == 0
-    assert found["vout_avg"] == pytest.approx(expected, abs=2e-5)
+    assert found["vout_avg"] == pytest.approx(expected, abs=5e-6)
     assert found["vout_pp_mv"] == pytest.approx(120, abs=0.05)
     assert found["efficiency_pct"] == 0
-    assert found["firings"] == 12
-    assert found["window_us"] == pytest.approx(5.5, abs=1e-4)
+    assert found["firings"] == 11
+    assert found["window_us"] == pytest.approx(2.5, abs=1e-4)
 
 
 def test_regulation_too_few_firings(tmp_path, capsys):
-    write_raw(tmp_path / "regulation.raw", regulation_run(100e-6, [0.25e-6, 0.75e-6, 2.25e-6, 2.75e-6]))
+    write_raw(tmp_path / "regulation.raw", regulation_run(100e-6, [0.25e-6, 0.5e-6, 1.25e-6, 1.5e-6]))
     code, found = run("regulation", tmp_path, capsys)
     assert code == 1
     assert found == {}

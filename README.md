@@ -1,0 +1,74 @@
+# SG13G2 voltage doubler
+
+A regulated push-pull charge-pump voltage doubler for IHP SG13G2, built from transistors. It makes a 1.8 V rail (VOUT) within ±54 mV from the 1.08 to 1.32 V core supply (VDD), for loads from 0 to 200 uA over -40 to 85 C, from a 50 MHz clock. Two anti-phase pump halves move charge from VDD into an on-chip MIM reservoir. A clocked StrongARM comparator decides on every clock edge whether one more packet is needed, so each decision delivers at most one half's charge.
+
+```
+ CLK ──> clock_gen ──── PH_A, PH_B (non-overlapped) ───> pump_core ──┬──> VOUT
+           ^   └── SAMPLE (both edges) ──┐                (from VDD) ├── reservoir
+      FIRE │                             v                           │
+ TEST ──> control <──── DECIDE ───── comparator <── VFB ── divider <──┘
+ PD ────>  │                             ^
+           │                          VREF 0.9 V
+           └── DISCHARGE, PRECHARGE ──> reservoir (VOUT to VSS, VDD to VOUT)
+```
+
+## Results
+
+Every figure below comes from a transient simulation of the schematic netlists (no layout is drawn yet), made by `signoff run signoff/doubler.toml` in CI unless the run column says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs) and fast (ff, 1.32 V, 85 C, MIM wcs). A row that is not met is listed in `signoff/pending` with its reason.
+
+RESULTS_TABLE
+
+## Set-up
+
+The project needs these tools on the PATH:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list |
+| xschem | netlists the leaf cells with the kit's xschemrc |
+| ngspice (with OSDI) | runs every bench |
+| Python 3 with numpy, scipy and pytest | measurements and tests |
+
+The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh machine two commands do all of the set-up and the work:
+
+| Command | Does |
+|---|---|
+| `make regulation` | installs the Python packages, builds the netlists and runs the regulation bench at the typical corner (about 15 minutes on one core) |
+| `make test` | installs the Python packages, builds the netlists and runs the tests of the measurements |
+
+`.ci/run` installs the missing tools, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+
+## Design
+
+| Cell | View | Job |
+|---|---|---|
+| clock_gen | xschem | gates CLK in power-down, makes the comparator's sample pulse on both edges, advances the pump phase while FIRE is high |
+| comparator | xschem | StrongARM with an NMOS input pair and a return-to-zero output, held in reset while SAMPLE is low |
+| control | xschem | FIRE, DISCHARGE and PRECHARGE from DECIDE, TEST and PD |
+| pump_core | xschem | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches and local break-before-make ordering |
+| divider | xschem | rhigh divider with MIM speed-up capacitors, and equal MIM unit cells on VREF |
+| reservoir | xschem | 380 pF output capacitor, hv discharge switch and hv precharge PMOS on a switched n-well |
+| doubler | SPICE | top level that connects the leaves |
+
+Each leaf cell is kept as a device list under `cells/src/`, with the reason for each size beside the device. `tools/draw_schematic.py` generates the xschem schematic and symbol from it (`make schematics`), and the generated `.sch` and `.sym` files are committed. The netlists that the benches use are built from the schematics by xschem.
+
+## Testbenches
+
+| Bench | Runs | Prints |
+|---|---|---|
+| regulation | whole doubler, 3 us, load 0, 100 or 200 uA | vout_avg, vout_pp_mv, idd_ua, efficiency_pct, firings, window_us |
+| wake | power-down released at 0.3 us, 200 uA | settle_us, top_min_v |
+| startup | VDD ramp from 0.1 to 2.1 us, 200 uA | settle_us, top_min_v |
+| step | 0 to 200 uA and back | error_mv |
+| testmode | TEST high with 50 and 200 uA, then TEST low | rout_ohm, vout_exit_v |
+| powerdown | PD high with CLK running | idd_ua |
+| pump | pump_core alone, VOUT held at 1.8 V | delivered_ua, shortfall_mv, reverse_pct |
+| pump_leak | pump_core alone, both phases low | idd_na, iout_na |
+| comparator, clock_gen, control | one block alone | delays, currents and logic checks |
+
+The no-load regulation run starts with VOUT just below the threshold and averages from one pump firing to another over at least three firings, because the pump fires only every microsecond or so at no load. The measurement fails when fewer firings are found.
+
+## Further reading
+
+- `doc/design_review.rst` holds the review cases of the plan, their fixes and the runs that cover them.
+- `doc/design_notes.md` records each design failure met on the way, with its cause and fix.
