@@ -36,7 +36,7 @@ test: setup netlists
 
 # main job: regulation at the typical corner
 regulation: setup netlists
-	signoff sim signoff/doubler.toml regulation --corner tt
+	signoff sim signoff/doubler.toml regulation --corner tt --samples 0 -j 3
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@
 Vdd vdd 0 {vdd}
 Vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk clksrc clk 200
+Cclk clk 0 20f ; estimate: clock route to the pin
 
 * hold power-down until 50 ns and again from 352 ns
 Vpd pdsrc 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 352n 0 352.1n {vdd})

@@ -6,10 +6,13 @@
 Vdd vdd 0 {vdd}
 Vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk clksrc clk 200
+Cclk clk 0 20f ; estimate: clock route to the pin
 Vpd pdsrc 0 0
 Rpd pdsrc pd 200
+Cpd pd 0 20f ; estimate: route to the pin
 Vtest testsrc 0 0
 Rtest testsrc test 200
+Ctest test 0 20f ; estimate: route to the pin
 Vref refsrc 0 {vref}
 Rref refsrc vref {rref}
 
@@ -19,10 +22,15 @@ Xdut vdd 0 vout clk vref pd test doubler
 Vload vout load 0
 Bload load 0 i={iload}*0.5*(1+tanh((v(load)-0.2)/0.05))
 
-* start just below the threshold with the precharge finished
-.ic v(vout)=1.79 v(xdut.xctl.done)={vdd} v(xdut.xctl.tl)=0
+* start with the precharge finished, under load just below the threshold
+* Without load the pump fires only about every 2 us. The run starts just above the
+* threshold, so that no catch-up burst falls in the window, and runs 6 us to hold
+* two whole packet intervals.
+.param vstart={iload < 1u ? 1.803 : 1.79}
+.param tstop={iload < 1u ? 6u : 3u}
+.ic v(vout)={vstart} v(xdut.xctl.done)={vdd} v(xdut.xctl.tl)=0
 
-.tran 100p 3u
+.tran 100p {tstop}
 .control
 set num_threads=1
 save v(vout) v(vdd) i(vdd) i(vload) v(xdut.ph_a)

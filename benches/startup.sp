@@ -7,10 +7,13 @@ Vdd vdd 0 pwl(0 0 0.1u 0 2.1u {vdd})
 Vclk clksrc 0 pulse(0 1 5n 100p 100p 9.9n 20n)
 Bclk clkamp 0 v=v(clksrc)*v(vdd)
 Rclk clkamp clk 200
+Cclk clk 0 20f ; estimate: clock route to the pin
 Vpd pdsrc 0 0
 Rpd pdsrc pd 200
+Cpd pd 0 20f ; estimate: route to the pin
 Vtest testsrc 0 0
 Rtest testsrc test 200
+Ctest test 0 20f ; estimate: route to the pin
 Vref refsrc 0 {vref}
 Rref refsrc vref 10k
 

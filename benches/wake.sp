@@ -6,10 +6,13 @@
 Vdd vdd 0 {vdd}
 Vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk clksrc clk 200
+Cclk clk 0 20f ; estimate: clock route to the pin
 Vpd pdsrc 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0)
 Rpd pdsrc pd 200
+Cpd pd 0 20f ; estimate: route to the pin
 Vtest testsrc 0 0
 Rtest testsrc test 200
+Ctest test 0 20f ; estimate: route to the pin
 Vref refsrc 0 {vref}
 Rref refsrc vref 10k
 

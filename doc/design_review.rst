@@ -16,12 +16,12 @@ The plan of the doubler was reviewed before design work by working concrete case
      - At ss, 1.08 V and -40 C a charge switch gated by the other top plate sees only VOUT on its gate, so the charging plate stops near 0.8 V and the pump delivers 80 to 130 uA.
      - high
      - Each charge switch is an hv NMOS with its own bootstrap capacitor, kicked by a driver on the well rail (the higher of VDD and VOUT), and refreshed to VDD between packets.
-     - pump bench at slow (VOUT held at 1.8 V): charging plate 5.3 mV below VDD, 358 uA delivered. Recorded run, see below.
+     - Rows charging_plate (pump bench at slow, VOUT held at 1.8 V) and pump_delivery (every corner) in CI. At slow the charging plate ends 5.3 mV below VDD and the pump delivers 358 uA, see the recorded runs below.
    * - R2
      - With PD high and CLK running, clock_gen and the comparator keep switching (about 17 uA), and lv driver leakage at 85 C adds up to 1.8 uA.
      - high
      - PD gates CLK at the first gate of clock_gen and holds SAMPLE low. The final PMOS of each bottom-plate driver takes L = 0.25 um.
-     - powerdown bench at fast, IDD averaged over whole CLK periods after 1 us. pump_leak bench (pump core alone with both phases low) at fast.
+     - Row powerdown_current (powerdown bench at fast, IDD averaged over whole CLK periods after 1 us) in CI.
    * - R3
      - The plain sum of the two terms of the averaged relation overstates R_OUT by up to 40% near the corner where this design sits, so the model misses the 2% agreement row.
      - high
@@ -31,7 +31,7 @@ The plan of the doubler was reviewed before design work by working concrete case
      - A dead time made in the VDD domain lets the outgoing bottom plate fall while its output PMOS is still on, and VOUT flows back.
      - high
      - Each half orders its own edges inside pump_core from sense inverters on its switch gates (bottom plate falls only after the PMOS gate is near VOUT, the PMOS turns on only after the bottom plate has risen).
-     - pump bench prints reverse_pct at every corner in CI.
+     - Row reverse_charge (pump bench, every corner) in CI.
    * - R5
      - Comparator kickback on a VREF that carries only gate and wire capacitance pulls VOUT low by more than 54 mV.
      - high
@@ -46,17 +46,17 @@ The plan of the doubler was reviewed before design work by working concrete case
      - On wake and start-up a top plate is driven below VSS while the VOUT-domain drivers have no supply.
      - medium
      - Both bottom plates are low in power-down, the gate drivers run from the well rail (which follows VDD while VOUT is low), and VOUT is precharged to VDD through an hv PMOS whose n-well sits at the higher of VDD and VOUT.
-     - wake and startup benches print top_min_v at every corner.
+     - Rows wake_top_plate and startup_top_plate (every corner) in CI.
    * - R8
      - After test mode VOUT sits near 2VDD, and only the divider drains it.
      - low
      - control holds DISCHARGE after TEST falls until the first DECIDE.
-     - testmode bench prints vout_exit_v, 2 us after TEST falls.
+     - Row test_exit (testmode bench, VOUT 2 us after TEST falls, every corner) in CI.
    * - N1
      - At no load one packet lasts about 2 us of divider current, so a fixed 2 us window often holds no firing and the supply current misses the refill.
      - high
-     - The no-load run starts VOUT just below the threshold, with the precharge finished, and the window runs from firing to firing over at least three firings. The measurement fails when fewer are found. The divider draws 4 uA, so at least three firings fall inside the 3 us run.
-     - regulation bench at every corner, figures firings and window_us. The window rule has its own tests.
+     - The no-load run starts VOUT just above the threshold, with the precharge finished, lasts 6 us, and is averaged over its last three firings (two whole packet intervals, one packet from each half). The measurement fails when fewer are found.
+     - Row supply_current at tt and the no-load runs of output_accuracy and ripple at every corner, which print firings and window_us. The window rule has its own tests.
    * - N2
      - A precharge PMOS whose gate is driven from VDD conducts from VOUT back to VDD once VOUT is above VDD, and clamps the output in test mode.
      - high
@@ -66,7 +66,7 @@ The plan of the doubler was reviewed before design work by working concrete case
      - In power-down both pump halves conduct, giving a static path from VDD through VOUT to VSS.
      - high
      - PH_A and PH_B both low put both halves in their charge state with the output PMOS off. The output PMOS gate driver and n-well run from the well rail, which holds VDD while VOUT is at 0 V.
-     - pump_leak bench at fast: current into VOUT 0.14 nA. powerdown bench at fast.
+     - Row pump_powerdown_path (pump_leak bench at fast, current into VOUT) and row powerdown_current in CI.
 
 Recorded runs
 -------------

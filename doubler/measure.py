@@ -91,15 +91,22 @@ def charge(t, current, a, b):
 
 
 def regulation_window(t, firings, load, least=3):
-    """First firing at or after the start time to the last firing, and the firings inside."""
-    # A loaded run starts at LOADED_START, after the bootstrap capacitors and well rails
-    # have settled. Start at 0 without load, because that run begins just below the
-    # threshold with the precharge over, and its packet interval of about 1 us leaves
-    # no time to settle.
-    start = LOADED_START if mean(t, load, t[0], t[-1]) >= 1e-6 else 0.0
-    inside = firings[firings >= start]
+    """Averaging window of a regulation run and the firings inside it."""
+    # Without load the pump fires about every 2 us, so the window spans the last three
+    # firings: two whole packet intervals, one packet from each half. Any burst at the
+    # start is left out, and a run with fewer firings has no such window and fails.
+    if mean(t, load, t[0], t[-1]) < 1e-6:
+        if len(firings) < least:
+            raise MeasureError(f"{len(firings)} firings without load, at least {least} needed")
+        return float(firings[-least]), float(firings[-1]), least
+
+    # Under load the window starts at LOADED_START, after the bootstrap capacitors and
+    # well rails have settled. An output under load can't hold without firings, so a
+    # run with too few firings is averaged over the rest of the run and fails on its
+    # figures.
+    inside = firings[firings >= LOADED_START]
     if len(inside) < least:
-        raise MeasureError(f"{len(inside)} firings after {start * 1e6:g} us, at least {least} needed")
+        return LOADED_START, float(t[-1]), len(inside)
     return float(inside[0]), float(inside[-1]), len(inside)
 
 

@@ -77,9 +77,9 @@ def test_charge():
     assert value == pytest.approx(1e-12, rel=1e-6)
 
 
-@pytest.mark.parametrize("load, first, count", [(0.0, 0.25e-6, 12), (0.5e-6, 0.25e-6, 12),
+@pytest.mark.parametrize("load, first, count", [(0.0, 4.75e-6, 3), (0.5e-6, 4.75e-6, 3),
                                                 (1e-6, 0.75e-6, 11), (100e-6, 0.75e-6, 11)])
-def test_regulation_window_start(load, first, count):
+def test_regulation_window(load, first, count):
     t = np.linspace(0, 6e-6, 61)
     firings = 0.25e-6 + 0.5e-6 * np.arange(12)
     a, b, inside = measure.regulation_window(t, firings, np.full_like(t, load))
@@ -87,13 +87,21 @@ def test_regulation_window_start(load, first, count):
     assert (a, b, inside) == (pytest.approx(first), pytest.approx(5.75e-6), count)
 
 
-def test_regulation_window_needs_three_firings():
+def test_regulation_window_without_load_needs_three_firings():
+    t = np.linspace(0, 6e-6, 61)
+    load = np.zeros_like(t)
+    measure.regulation_window(t, np.array([1e-6, 3e-6, 5e-6]), load)
+    print("two firings without load fail")
+    with pytest.raises(MeasureError, match="2 firings"):
+        measure.regulation_window(t, np.array([3e-6, 5e-6]), load)
+
+
+def test_regulation_window_under_load_with_few_firings():
     t = np.linspace(0, 6e-6, 61)
     load = np.full_like(t, 100e-6)
-    measure.regulation_window(t, np.array([0.5e-6, 1e-6, 3e-6, 4e-6]), load)
-    print("two firings after 0.6 us fail")
-    with pytest.raises(MeasureError, match="2 firings"):
-        measure.regulation_window(t, np.array([0.2e-6, 0.5e-6, 3e-6, 4e-6]), load)
+    a, b, inside = measure.regulation_window(t, np.array([0.2e-6, 0.5e-6, 3e-6, 4e-6]), load)
+    print(f"two firings after 0.6 us: window {a * 1e6:g} to {b * 1e6:g} us")
+    assert (a, b, inside) == (pytest.approx(0.6e-6), pytest.approx(6e-6), 2)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -51,23 +51,31 @@ def test_regulation_under_load(tmp_path, capsys):
 def test_regulation_no_load(tmp_path, capsys):
     write_raw(tmp_path / "regulation.raw", regulation_run(0.0, FIRINGS))
     code, found = run("regulation", tmp_path, capsys)
-    # 0.2 us at 1.7 V, then 2.3 us at 1.8 V over 9.2 sine periods, of which the last 0.2 period adds area
-    tail = 0.02 * 0.25e-6 / (2 * np.pi) * (1 - np.cos(2 * np.pi * 0.2))
-    # the trapezoid across the sampled step from 1.7 to 1.8 V adds half a 1 ns sample at 0.1 V
-    expected = (1.7 * 0.2e-6 + 1.8 * 2.3e-6 + tail + 0.1 * 0.5e-9) / 2.5e-6
+    # the last three firings, at 2.4, 2.65 and 2.9 us, span two whole sine periods
     assert code == 0
-    assert found["vout_avg"] == pytest.approx(expected, abs=5e-6)
-    assert found["vout_pp_mv"] == pytest.approx(120, abs=0.05)
+    assert found["vout_avg"] == pytest.approx(1.8, abs=1e-5)
+    assert found["vout_pp_mv"] == pytest.approx(40, abs=0.05)
     assert found["efficiency_pct"] == 0
-    assert found["firings"] == 11
-    assert found["window_us"] == pytest.approx(2.5, abs=1e-4)
+    assert found["firings"] == 3
+    assert found["window_us"] == pytest.approx(0.5, abs=1e-4)
 
 
-def test_regulation_too_few_firings(tmp_path, capsys):
-    write_raw(tmp_path / "regulation.raw", regulation_run(100e-6, [0.25e-6, 0.5e-6, 1.25e-6, 1.5e-6]))
+def test_regulation_no_load_too_few_firings(tmp_path, capsys):
+    write_raw(tmp_path / "regulation.raw", regulation_run(0.0, [1e-6, 2e-6]))
     code, found = run("regulation", tmp_path, capsys)
     assert code == 1
     assert found == {}
+
+
+def test_regulation_under_load_few_firings(tmp_path, capsys):
+    write_raw(tmp_path / "regulation.raw", regulation_run(100e-6, [0.25e-6, 0.5e-6, 1.25e-6, 1.5e-6]))
+    code, found = run("regulation", tmp_path, capsys)
+    # 0.6 us to the end at 3 us, 9.6 sine periods, of which the last 0.6 period adds area
+    tail = 0.02 * 0.25e-6 / (2 * np.pi) * (1 - np.cos(2 * np.pi * 0.6))
+    assert code == 0
+    assert found["vout_avg"] == pytest.approx(1.8 + tail / 2.4e-6, abs=5e-6)
+    assert found["firings"] == 2
+    assert found["window_us"] == pytest.approx(2.4, abs=1e-4)
 
 
 def top_plates(t, low_a, low_b, early):

@@ -33,7 +33,7 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 
 | Command | Does |
 |---|---|
-| `make regulation` | installs the Python packages, builds the netlists and runs the regulation bench at the typical corner (about 15 minutes on one core) |
+| `make regulation` | installs the Python packages, builds the netlists and runs the regulation bench at the typical corner with 0, 100 and 200 uA (about 15 minutes on three cores) |
 | `make test` | installs the Python packages, builds the netlists and runs the tests of the measurements |
 
 `.ci/run` installs the missing tools, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
@@ -56,7 +56,7 @@ Each leaf cell is kept as a device list under `cells/src/`, with the reason for 
 
 | Bench | Runs | Prints |
 |---|---|---|
-| regulation | whole doubler, 3 us, load 0, 100 or 200 uA | vout_avg, vout_pp_mv, idd_ua, efficiency_pct, firings, window_us |
+| regulation | whole doubler with 0, 100 or 200 uA, 3 us under load and 6 us without | vout_avg, vout_pp_mv, idd_ua, efficiency_pct, firings, window_us |
 | wake | power-down released at 0.3 us, 200 uA | settle_us, top_min_v |
 | startup | VDD ramp from 0.1 to 2.1 us, 200 uA | settle_us, top_min_v |
 | step | 0 to 200 uA and back | error_mv |
@@ -66,7 +66,7 @@ Each leaf cell is kept as a device list under `cells/src/`, with the reason for 
 | pump_leak | pump_core alone, both phases low | idd_na, iout_na |
 | comparator, clock_gen, control | one block alone | delays, currents and logic checks |
 
-The no-load regulation run starts with VOUT just below the threshold and averages from one pump firing to another over at least three firings, because the pump fires only every microsecond or so at no load. The measurement fails when fewer firings are found.
+Without load the pump fires only about every 2 us, so a fixed window would often hold no packet and read the supply current low. The no-load run starts with VOUT just above the threshold and is averaged over its last three firings, which are two whole packet intervals with one packet from each half. The measurement fails when fewer firings are found. Under load the window runs from the first firing after 0.6 us to the last one.
 
 ## Further reading
 

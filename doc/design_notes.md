@@ -45,3 +45,7 @@ Each entry is a failure met while the doubler was built, with its cause and the 
 **Load source gave NaN at 0 V.** A load written with `max(v(load),0)` made the operating point fail with the output at 0 V. The load is now a smooth tanh that turns off below 0.2 V.
 
 **Power-down current decayed through the run.** With `uic` the supply current started from an unsolved state and decayed through the whole window, so it read high and depended on the run length. The powerdown bench now starts from a DC operating point with only VOUT set.
+
+**No-load supply current read 43.9 uA.** The first no-load run started VOUT 10 mV below the threshold. The first packets after the operating point are weak, so the pump fired three times in a row before settling, and the window from the first firing to the last held that catch-up charge. The run at tt read 43.9 uA, against 31.5 uA over one steady packet interval of the same waveform (the pump fires about every 1.95 us without load, and 22.2 uA is drawn between firings). The no-load run now starts 3 mV above the threshold, lasts 6 us, and is averaged over its last three firings, which are two whole packet intervals with one packet from each half.
+
+**Timestep too small at CLK and PD.** One mismatch sample at tt stopped at 48 ns with "timestep too small" at node clk, and a run with a longer print step stopped at node pd. Each pin was fed through 200 ohm into gates alone, a time constant below 1 ps. Each bench now places an estimated 20 fF of route capacitance on CLK, PD and TEST, and the sample runs through.
