@@ -118,12 +118,16 @@ def ramp_start(t, supply, fraction=0.01):
     return float(t[low[-1]])
 
 
-def settle_time(t, v, start, band=0.02, tail=0.5e-6):
+def settle_time(t, v, start, band=0.02, tail=0.5e-6, expected=None):
     """Time from start to the last moment v is more than 2% from its final value (mean of the last 0.5 us)."""
     end = t[-1]
     if start >= end - tail:
         raise MeasureError(f"the start event at {start * 1e6:.4g} us leaves no time to settle")
     final = mean(t, v, end - tail, end)
+
+    # A final value away from the expected one means that v never got there.
+    if expected is not None and abs(final - expected[0]) > expected[1]:
+        raise MeasureError(f"the final value {final:.4g} is not within {expected[1]:g} of {expected[0]:g}")
     times, values = span(t, v, start, end)
     excess = np.abs(values - final) - band * abs(final)
 

@@ -12,6 +12,7 @@ from doubler import measure, raw
 from doubler.measure import MeasureError
 
 VOUT_TARGET = 1.8
+VOUT_TOLERANCE = 0.054
 VOUT_HOLD = 1.8
 PUMP_START = 60e-9
 PMOS_A = "i(@n.xdut.xmpo_a.nsg13_hv_pmos[ids])"
@@ -49,7 +50,7 @@ def wake(vectors):
     t, vout, pd, vdd, top_a, top_b = need(
         vectors, "time", "v(vout)", "v(pd)", "v(vdd)", "v(xdut.xpump.top_a)", "v(xdut.xpump.top_b)")
     release = measure.only(measure.logic_edges(t, pd, vdd, "fall"), "falling edge of PD")
-    yield "settle_us", 1e6 * measure.settle_time(t, vout, release)
+    yield "settle_us", 1e6 * measure.settle_time(t, vout, release, expected=(VOUT_TARGET, VOUT_TOLERANCE))
     yield "top_min_v", min(measure.minimum(t, top, release, t[-1]) for top in (top_a, top_b))
 
 
@@ -57,7 +58,7 @@ def startup(vectors):
     t, vout, vdd, top_a, top_b = need(
         vectors, "time", "v(vout)", "v(vdd)", "v(xdut.xpump.top_a)", "v(xdut.xpump.top_b)")
     ramp = measure.ramp_start(t, vdd)
-    yield "settle_us", 1e6 * measure.settle_time(t, vout, ramp)
+    yield "settle_us", 1e6 * measure.settle_time(t, vout, ramp, expected=(VOUT_TARGET, VOUT_TOLERANCE))
     yield "top_min_v", float(min(top_a.min(), top_b.min()))
 
 

@@ -114,6 +114,16 @@ def test_settle_time(sign):
     assert value == pytest.approx(0.4e-6 * np.log(0.9 / 0.036), abs=2e-9)
 
 
+def test_settle_time_checks_the_final_value():
+    t = np.linspace(0, 6e-6, 6001)
+    v = 1.8 * (1 - np.exp(-t / 0.4e-6))
+    found = measure.settle_time(t, v, 0.0, expected=(1.8, 0.054))
+    print(f"settles in {found * 1e6:.4f} us, and fails against 1.9 +- 0.054")
+    assert found == pytest.approx(0.4e-6 * np.log(50), abs=2e-9)
+    with pytest.raises(MeasureError, match="final value"):
+        measure.settle_time(t, v, 0.0, expected=(1.9, 0.054))
+
+
 def test_settle_time_already_settled():
     t = np.linspace(0, 2e-6, 201)
     assert measure.settle_time(t, np.full_like(t, 1.8), 0.2e-6) == 0.0

@@ -100,6 +100,19 @@ def test_wake(tmp_path, capsys, low_a, low_b):
     assert found["top_min_v"] == pytest.approx(0.95, abs=1e-6)
 
 
+def test_wake_output_stuck_low(tmp_path, capsys):
+    # VOUT settles at 0.2 V instead of 1.8 V, which is no wake at all
+    t = np.linspace(0, 6e-6, 6001)
+    vout = 0.2 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / 0.4e-6))
+    top_a, top_b = top_plates(t, 0.95, 1.05, -0.3)
+    vectors = {"time": t, "v(vout)": vout, "v(pd)": toggles(t, [0.2e-6, 1e-6], 1.2), "v(vdd)": np.full_like(t, 1.2),
+               "v(xdut.xpump.top_a)": top_a, "v(xdut.xpump.top_b)": top_b}
+    write_raw(tmp_path / "wake.raw", vectors)
+    code, found = run("wake", tmp_path, capsys)
+    assert code == 1
+    assert found == {}
+
+
 @pytest.mark.parametrize("low_a, low_b", [(-0.05, 0.3), (0.3, -0.05)])
 def test_startup(tmp_path, capsys, low_a, low_b):
     # VDD ramps from 0.5 us (last sample below 12 mV at 0.501 us) and VOUT rises from 0.6 us

@@ -6,7 +6,7 @@ XMpip PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 ; off in power-down, L=0.2 
 XMtin TESTB TEST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMtip TESTB TEST VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 Cpd PD VSS 2f ; estimate: PD routing across the cell
-Cpdb PDB VSS 3f ; estimate: PDB to the five counter stages
+Cpdb PDB VSS 4f ; estimate: PDB to the seven counter stages
 * counter clock, DECIDE gated off by DONE and PD
 XMccn1 CCKB DECIDE CC1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMccn2 CC1 DONEB CC2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -146,10 +146,64 @@ XMqin4 QN4 Q4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMqip4 QN4 Q4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMt4n4 S4 CKB4 QN4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMt4p4 S4 CK4 QN4 VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
-* set after the sixteenth pulse has ended, SET = Q4 and not DECIDE
-XMsn1 SET QN4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* counter stage 5, local clock from the falling edge of Q4
+XMkan5 CK5 Q4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMkap5 CK5 Q4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMkbn5 CKB5 CK5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMkbp5 CKB5 CK5 VDD VDD sg13_lv_pmos w=0.15u l=0.2u ng=1
+* counter stage 5, master
+XMt1n5 M5 CKB5 QN5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMt1p5 M5 CK5 QN5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMmn15 MB5 M5 MN5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMmn25 MN5 PDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMmp15 MB5 M5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMmp25 MB5 PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMfn5 MF5 MB5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMfp5 MF5 MB5 VDD VDD sg13_lv_pmos w=0.15u l=0.2u ng=1
+XMt2n5 M5 CK5 MF5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMt2p5 M5 CKB5 MF5 VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
+* counter stage 5, slave
+XMt3n5 S5 CK5 MB5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt3p5 S5 CKB5 MB5 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMqn15 Q5 S5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMqn25 Q5 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMqp15 QP5 PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMqp25 Q5 S5 QP5 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMqin5 QN5 Q5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMqip5 QN5 Q5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMt5n5 S5 CKB5 QN5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMt5p5 S5 CK5 QN5 VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
+* counter stage 6, local clock from the falling edge of Q5
+XMkan6 CK6 Q5 VSS VSS sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMkap6 CK6 Q5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMkbn6 CKB6 CK6 VSS VSS sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMkbp6 CKB6 CK6 VDD VDD sg13_lv_pmos w=0.16u l=0.2u ng=1
+* counter stage 6, master
+XMt1n6 M6 CKB6 QN6 VSS sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMt1p6 M6 CK6 QN6 VDD sg13_lv_pmos w=0.16u l=0.13u ng=1
+XMmn16 MB6 M6 MN6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMmn26 MN6 PDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMmp16 MB6 M6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMmp26 MB6 PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMfn6 MF6 MB6 VSS VSS sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMfp6 MF6 MB6 VDD VDD sg13_lv_pmos w=0.16u l=0.2u ng=1
+XMt2n6 M6 CK6 MF6 VSS sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMt2p6 M6 CKB6 MF6 VDD sg13_lv_pmos w=0.16u l=0.3u ng=1
+* counter stage 6, slave
+XMt3n6 S6 CK6 MB6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt3p6 S6 CKB6 MB6 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMqn16 Q6 S6 VSS VSS sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMqn26 Q6 PD VSS VSS sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMqp16 QP6 PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMqp26 Q6 S6 QP6 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMqin6 QN6 Q6 VSS VSS sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMqip6 QN6 Q6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMt6n6 S6 CKB6 QN6 VSS sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMt6p6 S6 CK6 QN6 VDD sg13_lv_pmos w=0.16u l=0.3u ng=1
+* set after the 64th pulse has ended, SET = Q6 and not DECIDE
+XMsn1 SET QN6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMsn2 SET DECIDE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMsp1 SP QN4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMsp1 SP QN6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMsp2 SET DECIDE SP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * DONE latch, cleared by PD
 * DONE high means the count is complete. A bench forces it high to start out of precharge.

@@ -35,10 +35,10 @@ XMls3 LSX LSY VMAXR VMAXR sg13_hv_pmos w=0.5u l=0.45u ng=1
 XMls4 LSY LSX VMAXR VMAXR sg13_hv_pmos w=0.5u l=0.45u ng=1
 
 * precharge gate driver, off level follows the well rail
-XMgd1 PG LSY VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XMgd2 PG LSY VMAXR VMAXR sg13_hv_pmos w=8u l=0.45u ng=2
-Cpg PG VSS 20f ; estimate: precharge gate route
+XMgd1 PG LSY VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ; about 1 pF of precharge gate
+XMgd2 PG LSY VMAXR VMAXR sg13_hv_pmos w=16u l=0.45u ng=4 ; turns the precharge off before the pump lifts VOUT above VDD
+Cpg PG VSS 40f ; estimate: precharge gate route
 
 * precharge switch
-XMpre VOUT PG VDD VMAXR sg13_hv_pmos w=120u l=0.45u ng=24 ; 0.22 kohm at slow, VOUT reaches VDD in the 16-edge precharge
+XMpre VOUT PG VDD VMAXR sg13_hv_pmos w=360u l=0.45u ng=72 ; at slow and 200 uA, VOUT is within 50 mV of VDD after 0.31 us of the 0.64 us precharge
 .ends
