@@ -1,8 +1,9 @@
 * Pump core bench
+.param vhold=1.8
 Vdd vdd 0 {vdd}
 
 * output held at 1.8 V on its reservoir
-Vhold hold 0 1.8
+Vhold hold 0 {vhold}
 Rhold vout hold 2
 Cres vout 0 380p
 
@@ -14,7 +15,7 @@ Rphb phbsrc phb 200
 
 Xdut vdd 0 vout pha phb pump_core
 
-.ic v(vout)=1.8
+.ic v(vout)={vhold}
 .tran 100p 200n
 .control
 set num_threads=1

@@ -24,6 +24,7 @@ XMdis VOUT DISCHARGE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ; 0.6 kohm at slow,
 * well rail, the higher of VDD and VOUT
 XMw1 VMAXR VOUT VDD VMAXR sg13_hv_pmos w=2u l=0.45u ng=1
 XMw2 VMAXR VDD VOUT VMAXR sg13_hv_pmos w=2u l=0.45u ng=1
+XCw VMAXR VSS cap_cmim w=36.5u l=36.5u ; 2 pF holds the rail while the precharge gate charges and VOUT is near VDD, where neither selector conducts
 Cvmaxr VMAXR VSS 20f ; estimate: well rail wiring and n-well
 
 * precharge level shifter to the well rail

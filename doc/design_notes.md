@@ -49,3 +49,15 @@ Each entry is a failure met while the doubler was built, with its cause and the 
 **No-load supply current read 43.9 uA.** The first no-load run started VOUT 10 mV below the threshold. The first packets after the operating point are weak, so the pump fired three times in a row before settling, and the window from the first firing to the last held that catch-up charge. The run at tt read 43.9 uA, against 31.5 uA over one steady packet interval of the same waveform (the pump fires about every 1.95 us without load, and 22.2 uA is drawn between firings). The no-load run now starts 3 mV above the threshold, lasts 6 us, and is averaged over its last three firings, which are two whole packet intervals with one packet from each half.
 
 **Timestep too small at CLK and PD.** One mismatch sample at tt stopped at 48 ns with "timestep too small" at node clk, and a run with a longer print step stopped at node pd. Each pin was fed through 200 ohm into gates alone, a time constant below 1 ps. Each bench now places an estimated 20 fF of route capacitance on CLK, PD and TEST, and the sample runs through.
+
+**Operating points that fell back to a transient start.** In the first full run, dynamic gmin stepping, true gmin stepping and source stepping all failed on the no-load regulation run at tt, on every testmode run and on the step run at fast. ngspice then found its operating point by a transient ramp, which did not hold the initial condition, so the no-load run started with VOUT at 0.85 V. With KLU as the linear solver every operating point of the CI decks converges at the first attempt, with no stepping, so the simulator options now select KLU.
+
+## Wake and start-up
+
+**VOUT never came up with 200 uA.** In the first full run the output stayed between 0.13 and 0.22 V after wake and after the supply ramp at every corner. Three causes were found in turn, and the third is still open.
+
+1. The precharge lasted 16 decisions (160 ns), and the 120 um precharge PMOS, which is saturated while VOUT is low, had lifted VOUT to only 0.55 V at tt when the pump took over. The counter in control now has seven stages, so the precharge lasts 64 decisions (640 ns), and the precharge PMOS is 360 um wide, which brings VOUT within 50 mV of VDD in 0.31 us at slow under 200 uA. Its gate driver was doubled to match.
+2. With VOUT near VDD neither PMOS of the reservoir's well selector conducts, and the precharge gate driver drained the well rail to 0.63 V at slow, so the precharge gate rose only to 0.32 V and the switch stayed on. A 2 pF MIM capacitor on the well rail now holds it at 0.89 V or more while the gate charges, and the switch turns off.
+3. With its output held at 1.1 V at slow, the pump core alone delivers no current (-22 uA): both top plates stay at the output voltage on every edge. At 1.4 V it delivers 459 uA, but its charging plate ends 587 mV below VDD. The pump core only works near its regulated output, so wake and start-up still fail. This is recorded as the row pump_delivery_near_vdd and stays open.
+
+**The settle time passed on a stuck output.** The settle time was taken against the mean of the last 0.5 us, so an output stuck at 0.16 V read as settled in 2 to 3 us and met the wake and start-up rows. The measurement now fails when the final value is not within 54 mV of 1.8 V.
