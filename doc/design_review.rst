@@ -46,7 +46,7 @@ The plan of the doubler was reviewed before design work by working concrete case
      - On wake and start-up a top plate is driven below VSS while the VOUT-domain drivers have no supply.
      - medium
      - Both bottom plates are low in power-down, the gate drivers run from the well rail (which follows VDD while VOUT is low), and VOUT is precharged to VDD through an hv PMOS whose n-well sits at the higher of VDD and VOUT.
-     - Rows wake_top_plate and startup_top_plate (every corner) in CI.
+     - Rows wake_top_plate and startup_top_plate (every corner) in CI. Both are open, because the pump core delivers no current with its output near VDD, so wake and start-up do not reach regulation (row pump_delivery_near_vdd).
    * - R8
      - After test mode VOUT sits near 2VDD, and only the divider drains it.
      - low
@@ -94,6 +94,6 @@ The runs below are outside CI. Each was made with ``signoff sim`` on the schemat
    * - regulation bench at 100 uA, VREF source resistance 0, 10 k and 100 kohm (``--at rref=0,10k,100k``)
      - tt
      - vout_avg = 1.8060, 1.8062 and 1.8063 V; vout_pp_mv = 19.1, 18.7 and 18.6
-   * - wake bench at 200 uA
-     - tt
-     - settle_us = 1.81, top_min_v = 0.030
+   * - pump bench, VOUT held at 1.1, 1.4 and 1.8 V (``--at vhold=1.1,1.4,1.8``)
+     - slow
+     - delivered_ua = -22, 459 and 358; shortfall_mv = -23, 587 and 5.3

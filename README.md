@@ -14,9 +14,34 @@ A regulated push-pull charge-pump voltage doubler for IHP SG13G2, built from tra
 
 ## Results
 
-Every figure below comes from a transient simulation of the schematic netlists (no layout is drawn yet), made by `signoff run signoff/doubler.toml` in CI unless the run column says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs) and fast (ff, 1.32 V, 85 C, MIM wcs). A row that is not met is listed in `signoff/pending` with its reason.
+Every figure below comes from a transient simulation of the schematic netlists (no layout is drawn yet), made by the `signoff run signoff/doubler.toml` of CI on 2026-12-25. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs) and fast (ff, 1.32 V, 85 C, MIM wcs). A row that is not met is listed in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Output at 100 uA, typical | 1.746 to 1.854 V | 1.8062 V | tt | met |
+| Output from 0 to 200 uA | 1.746 to 1.854 V | 1.7985 to 1.8190 V | slow 200 uA, fast 0 uA | met |
+| Output at 100 uA under mismatch, mean and 3 sigma | 1.746 to 1.854 V | 1.7682 to 1.8529 V | tt, 10 samples | met |
+| Ripple, 0 to 200 uA | 50 mV | 45.0 mV | fast, 0 uA | met |
+| Wake to 2% of final, 200 uA | 5 us | 1.14 us at fast, no settling at tt and slow | all | open |
+| Start-up to 2% of final, 200 uA | 5 us | 2.94 us at fast, no settling at tt and slow | all | open |
+| Load step error, 0 to 200 uA | 54 mV | 26.7 mV | fast | met |
+| Output resistance in test mode | 1500 ohm | 754 ohm | slow | met |
+| No-load supply current | 40 uA | 31.7 uA | tt | met |
+| Power-down current | 1 uA | 0.32 uA | fast | met |
+| Model against transistors | 2% | not built | | open |
+| Efficiency at 200 uA (stretch) | 65% | 59.8% | tt | missed |
+
+The project adds rows of its own from the review of the plan. All of them are met except the pump's delivery with its output held at 1.1 V, which is -22 uA at slow against 250 uA. That failure is why wake and start-up don't reach regulation at tt and slow, and it is listed in `signoff/pending`.
+
+| Own row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Charging plate below VDD, pump alone at 1.8 V | 20 mV | 5.3 mV | slow |
+| Pump delivery into 1.8 V | 250 uA | 358 uA | slow |
+| Reverse charge per edge | 2% | 0.0009% | fast |
+| Pump current into a discharged VOUT | 50 nA | 0.14 nA | fast |
+| Output 2 us after TEST falls | 1.746 to 1.854 V | 1.7924 V | slow |
+| Comparator decision, 2 mV overdrive | 2 ns | 1.24 ns | slow |
+| Pump delivery into 1.1 V | 250 uA | -22 uA | slow |
 
 ## Set-up
 
@@ -36,7 +61,7 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 | `make regulation` | installs the Python packages, builds the netlists and runs the regulation bench at the typical corner with 0, 100 and 200 uA (about 15 minutes on three cores) |
 | `make test` | installs the Python packages, builds the netlists and runs the tests of the measurements |
 
-`.ci/run` installs the missing tools, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`.ci/run` installs the missing tools, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It took 50 minutes on 8 cores.
 
 ## Design
 

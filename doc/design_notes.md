@@ -58,6 +58,6 @@ Each entry is a failure met while the doubler was built, with its cause and the 
 
 1. The precharge lasted 16 decisions (160 ns), and the 120 um precharge PMOS, which is saturated while VOUT is low, had lifted VOUT to only 0.55 V at tt when the pump took over. The counter in control now has seven stages, so the precharge lasts 64 decisions (640 ns), and the precharge PMOS is 360 um wide, which brings VOUT within 50 mV of VDD in 0.31 us at slow under 200 uA. Its gate driver was doubled to match.
 2. With VOUT near VDD neither PMOS of the reservoir's well selector conducts, and the precharge gate driver drained the well rail to 0.63 V at slow, so the precharge gate rose only to 0.32 V and the switch stayed on. A 2 pF MIM capacitor on the well rail now holds it at 0.89 V or more while the gate charges, and the switch turns off.
-3. With its output held at 1.1 V at slow, the pump core alone delivers no current (-22 uA): both top plates stay at the output voltage on every edge. At 1.4 V it delivers 459 uA, but its charging plate ends 587 mV below VDD. The pump core only works near its regulated output, so wake and start-up still fail. This is recorded as the row pump_delivery_near_vdd and stays open.
+3. With its output held at 1.1 V at slow, the pump core alone delivers no current (-22 uA): both top plates stay at the output voltage on every edge. At 1.4 V it delivers 459 uA, but its charging plate ends 587 mV below VDD. The pump core only works near its regulated output, so wake and start-up still fail at tt and slow. At fast, where VDD is 1.32 V, wake settles in 1.14 us and start-up in 2.94 us. The failure is recorded as the row pump_delivery_near_vdd and stays open.
 
 **The settle time passed on a stuck output.** The settle time was taken against the mean of the last 0.5 us, so an output stuck at 0.16 V read as settled in 2 to 3 us and met the wake and start-up rows. The measurement now fails when the final value is not within 54 mV of 1.8 V.
