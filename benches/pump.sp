@@ -2,7 +2,7 @@
 .param vhold=1.8
 Vdd vdd 0 {vdd}
 
-* output held at 1.8 V on its reservoir
+* output held at vhold on its reservoir
 Vhold hold 0 {vhold}
 Rhold vout hold 2
 Cres vout 0 380p
@@ -19,7 +19,7 @@ Xdut vdd 0 vout pha phb pump_core
 .tran 100p 200n
 .control
 set num_threads=1
-save i(vhold) v(vdd) v(pha) v(xdut.top_a) v(xdut.top_b) @n.xdut.xmpo_a.nsg13_hv_pmos[ids] @n.xdut.xmpo_b.nsg13_hv_pmos[ids]
+save i(vhold) v(hold) v(vdd) v(pha) v(xdut.top_a) v(xdut.top_b) @n.xdut.xmpo_a.nsg13_hv_pmos[ids] @n.xdut.xmpo_b.nsg13_hv_pmos[ids]
 run
 write pump.raw
 .endc

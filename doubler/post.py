@@ -13,7 +13,6 @@ from doubler.measure import MeasureError
 
 VOUT_TARGET = 1.8
 VOUT_TOLERANCE = 0.054
-VOUT_HOLD = 1.8
 PUMP_START = 60e-9
 PMOS_A = "i(@n.xdut.xmpo_a.nsg13_hv_pmos[ids])"
 PMOS_B = "i(@n.xdut.xmpo_b.nsg13_hv_pmos[ids])"
@@ -92,8 +91,8 @@ def powerdown(vectors):
 
 
 def pump(vectors):
-    t, delivered, vdd, pha, top_a, top_b, pmos_a, pmos_b = need(
-        vectors, "time", "i(vhold)", "v(vdd)", "v(pha)", "v(xdut.top_a)", "v(xdut.top_b)", PMOS_A, PMOS_B)
+    t, delivered, hold, vdd, pha, top_a, top_b, pmos_a, pmos_b = need(
+        vectors, "time", "i(vhold)", "v(hold)", "v(vdd)", "v(pha)", "v(xdut.top_a)", "v(xdut.top_b)", PMOS_A, PMOS_B)
 
     # Skip the first three periods for every figure, because the bootstrap
     # capacitors start from the operating point and settle over two packets.
@@ -111,9 +110,10 @@ def pump(vectors):
     yield "shortfall_mv", 1e3 * measure.worst(shortfalls, "charge phase")
 
     # The PSP ids probe reads positive whichever way the channel conducts, so
-    # current counts as returned only while the top plate is below the 1.8 V hold.
+    # current counts as returned only while the top plate is below the hold voltage.
     packet = current * np.mean(np.diff(edges))
-    returned = [measure.charge(t, np.where(top < VOUT_HOLD, np.abs(pmos), 0.0), a, b)
+    level = float(np.mean(hold))
+    returned = [measure.charge(t, np.where(top < level, np.abs(pmos), 0.0), a, b)
                 for pmos, top in ((pmos_a, top_a), (pmos_b, top_b)) for a, b in zip(edges[:-1], edges[1:])]
     yield "reverse_pct", 100 * measure.worst(returned, "half period") / packet
 

@@ -205,7 +205,8 @@ def pump_run(lows_a, lows_b, reverse_a, reverse_b):
     returned_b = pulses(t, [5e-9, 35e-9], 0.2e-9, reverse_b) * (top_b < 1.8)
     forward_a = 2e-3 * (top_a > 1.8)
     forward_b = 2e-3 * (top_b > 1.8)
-    return {"time": t, "i(vhold)": np.where(t < 20e-9, 2e-3, 700e-6), "v(vdd)": np.full_like(t, 1.2),
+    return {"time": t, "i(vhold)": np.where(t < 20e-9, 2e-3, 700e-6), "v(hold)": np.full_like(t, 1.8),
+            "v(vdd)": np.full_like(t, 1.2),
             "v(pha)": toggles(t, np.sort(np.concatenate((rises, falls))), 1.2),
             "v(xdut.top_a)": top_a, "v(xdut.top_b)": top_b,
             PMOS_A: forward_a + returned_a, PMOS_B: forward_b + returned_b}
@@ -224,6 +225,17 @@ def test_pump(tmp_path, capsys, monkeypatch, lows_a, lows_b, reverse_a, reverse_
     assert found["delivered_ua"] == pytest.approx(700, rel=1e-6)
     assert found["shortfall_mv"] == pytest.approx(50, abs=1e-3)
     assert found["reverse_pct"] == pytest.approx(100 * 0.2e-12 / 7e-12, rel=1e-3)
+
+
+def test_pump_reverse_follows_the_hold(tmp_path, capsys, monkeypatch):
+    # with the hold at 2.5 V the 2.3 V top plates sit below it, so their forward current counts as returned
+    monkeypatch.setattr(post, "PUMP_START", 20e-9)
+    vectors = pump_run((1.17, 1.15), (1.16, 1.18), 1e-3, 2e-3)
+    vectors["v(hold)"] = np.full_like(vectors["time"], 2.5)
+    write_raw(tmp_path / "pump.raw", vectors)
+    code, found = run("pump", tmp_path, capsys)
+    assert code == 0
+    assert found["reverse_pct"] > 10 * 100 * 0.2e-12 / 7e-12
 
 
 def test_missing_file(tmp_path, capsys):
