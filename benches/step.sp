@@ -21,7 +21,8 @@ Xdut vdd 0 vout clk vref pd test doubler
 Vload vout load 0
 Istep load 0 pwl(0 0 0.8u 0 0.81u 200u 2u 200u 2.01u 0)
 
-.ic v(vout)=1.79 v(xdut.xctl.done)={vdd} v(xdut.xctl.tl)=0
+* start with the precharge timer run out and TL cleared
+.ic v(vout)=1.79 v(xdut.xctl.timer)={vdd} v(xdut.xctl.tl)=0
 .tran 100p 3.05u
 .control
 set num_threads=1

@@ -21,7 +21,8 @@ Xdut vdd 0 vout clk vref pd test doubler
 Vload vout load 0
 Itest load 0 pwl(0 50u 1.2u 50u 1.21u 200u)
 
-.ic v(vout)={2*vdd-0.1} v(xdut.xctl.done)={vdd}
+* start near the open-loop output with the precharge timer run out
+.ic v(vout)={2*vdd-0.1} v(xdut.xctl.timer)={vdd}
 .tran 100p 5.05u
 .control
 set num_threads=1

@@ -1,0 +1,48 @@
+* Control power-up bench
+.param done0=0 tl0=0
+.csparam vth={vdd/2}
+
+* ramp the supply with PD and TEST low
+Vdd vdd 0 pwl(0 0 0.1u 0 2.1u {vdd})
+Vpd pd 0 0
+Vtest test 0 0
+
+* hold DECIDE low, as with the clock stopped, the case in which a wrong state lasts
+Vdecide decide 0 0
+
+Xdut vdd 0 pd test decide fire discharge precharge control
+
+* load the outputs with their next stages
+Cfire fire 0 5f ; clock_gen toggle gate plus wire
+Cdischarge discharge 0 30f ; gate of the 10 um hv discharge switch
+Cprecharge precharge 0 5f ; reservoir level shifter input
+
+* force the latch and timer outputs into the state under test
+.ic v(xdut.done)={done0*vdd} v(xdut.tl)={tl0*vdd}
+
+.tran 200p 3u
+.control
+set num_threads=1
+save v(vdd) v(precharge) v(discharge) v(fire) v(xdut.done) v(xdut.tl)
+run
+echo "control power-up bench: transient done, measuring"
+
+* time both reservoir switches on together, above half the settled supply
+let both = (v(precharge) gt vth) and (v(discharge) gt vth) and (v(vdd) gt vth)
+let overlap_ns = 1e9*(time[length(time)-1] - time[0])*mean(both)
+
+* check the state after the ramp
+meas tran tl_end find v(xdut.tl) at=2.9u > /dev/null
+meas tran done_end find v(xdut.done) at=2.9u > /dev/null
+meas tran dis_end find v(discharge) at=2.9u > /dev/null
+let state_errors = (tl_end gt vth) + (done_end lt vth) + (dis_end gt vth)
+
+* time the precharge from the end of the ramp
+meas tran t_pre when v(precharge)=$&vth fall=last > /dev/null
+let precharge_end_us = t_pre*1e6
+
+echo "overlap_ns = $&overlap_ns"
+echo "state_errors = $&state_errors"
+echo "precharge_end_us = $&precharge_end_us"
+.endc
+.end
