@@ -2,30 +2,55 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := clock_gen comparator control pump_core divider reservoir
-SOURCES := $(wildcard $(CELLS:%=cells/src/%.cir))
-BUILT := $(SOURCES:cells/src/%.cir=%)
+# drawn from a device list by tools/draw_schematic.py until they are redrawn in xschem
+GENERATED := control pump_core
+GATES := $(wildcard cells/gates/*.sch cells/gates/*.sym)
+# xschem finds the gate symbols (gates/NAME.sym) under cells/ and writes each subcircuit to a file of its own
+XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem --rcfile $(XSCHEMRC) \
+	--tcl 'set top_is_subckt 1; set undo_type memory; set split_files 1' -n -s -x -q
+FLATTEN := $(dir $(shell command -v xschem))../share/xschem/flatten.awk
 
-.PHONY: all setup schematics netlists test regulation clean
+.PHONY: all setup schematics netlists compare test regulation clean
 
 # keep the generated schematics and symbols
 .SECONDARY:
 
 all: netlists
 
-# draw the schematics from the device lists
-schematics: $(BUILT:%=cells/%.sch)
+# draw the generated cells from their device lists
+schematics: $(GENERATED:%=cells/%.sch)
 
 cells/%.sch cells/%.sym: cells/src/%.cir tools/draw_schematic.py
 	python3 tools/draw_schematic.py $< cells
 
-# netlist every leaf cell with the kit's xschemrc
-netlists: $(BUILT:%=build/netlist/%.spice)
+# netlist every leaf cell with the kit's xschemrc. build/netlist/CELL.spice holds the cell's own
+# subcircuit only; the gates that it places go to build/netlist/gates, one file a gate, and
+# signoff includes those once in every deck ([spice] include in signoff/doubler.toml)
+netlists: $(CELLS:%=build/netlist/%.spice)
 
-build/netlist/%.spice: cells/%.sch cells/%.sym
-	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-	    -n -s -x -q -o build/netlist $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
-	@grep -q '^.subckt $* ' $@ || (echo "no .subckt $* in $@"; exit 1)
+build/netlist/%.spice: cells/%.sch cells/%.sym $(GATES)
+	@rm -rf build/netlist/$*.parts && mkdir -p build/netlist/$*.parts build/netlist/gates $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist/$*.parts $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
+	@grep -q '^.subckt $* ' build/netlist/$*.parts/$*.spice || (echo "no .subckt $* in $@"; exit 1)
+	@mv build/netlist/$*.parts/$*.spice $@
+	@for part in build/netlist/$*.parts/*.spice; do [ ! -e $$part ] || mv -f $$part build/netlist/gates/; done
+	@rm -rf build/netlist/$*.parts
+
+# compare each cell, flattened, device by device with the netlists in OLD (make compare OLD=folder)
+compare: netlists
+	@test -d "$(OLD)" || (echo "usage: make compare OLD=folder that holds earlier CELL.spice netlists"; exit 1)
+	@mkdir -p build/compare
+	@status=0; for cell in $(CELLS); do \
+	    { grep -m1 '^\.subckt' build/netlist/$$cell.spice; cat build/netlist/$$cell.spice $(wildcard build/netlist/gates/*.spice) \
+	      | awk -f $(FLATTEN) | grep -v '^\*\|^\.end'; echo .ends; } | tr A-Z a-z >build/compare/$$cell.spice; \
+	    tr A-Z a-z <$(OLD)/$$cell.spice >build/compare/$$cell.old.spice; \
+	    netgen -batch lvs "build/compare/$$cell.old.spice $$cell" "build/compare/$$cell.spice $$cell" \
+	      tools/netgen_exact.tcl build/compare/$$cell.out >build/compare/$$cell.log 2>&1; \
+	    echo "$$cell: $$(grep -m1 'Number of devices' build/compare/$$cell.out | tr -s ' ')"; \
+	    sed -n '/^Final result/,$$p' build/compare/$$cell.out | grep -v '^\.*$$' | sed "s/^/$$cell: /"; \
+	    grep -q '^Final result: Circuits match uniquely' build/compare/$$cell.out \
+	      && ! grep -q '^Property errors' build/compare/$$cell.out || status=1; \
+	done; exit $$status
 
 # install the Python packages the measurements import
 setup:

@@ -1,0 +1,24 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname nw=@nw nl=@nl pw=@pw pl=@pl"
+template="name=x1 nw=0.15u nl=0.13u pw=0.3u pl=0.13u"
+}
+V {}
+S {}
+E {}
+L 4 -40 0 -20 0 {}
+L 4 -20 -20 -20 20 {}
+L 4 -20 -20 15 0 {}
+L 4 -20 20 15 0 {}
+A 4 20 0 5 0 360 {}
+L 4 25 0 40 0 {}
+L 4 0 -50 0 -9 {}
+L 4 0 9 0 50 {}
+B 5 -42.5 -2.5 -37.5 2.5 {name=A dir=in}
+B 5 37.5 -2.5 42.5 2.5 {name=Y dir=out}
+B 5 -2.5 -52.5 2.5 -47.5 {name=VDD dir=inout}
+B 5 -2.5 47.5 2.5 52.5 {name=VSS dir=inout}
+T {@name} -40 -30 0 0 0.2 0.2 {}
+T {p @pw/@pl} 5 -30 0 0 0.15 0.15 {layer=13}
+T {n @nw/@nl} 5 20 0 0 0.15 0.15 {layer=13}
