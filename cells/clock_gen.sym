@@ -7,29 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 180 {}
-T {@symname} -60 -40 0 0 0.3 0.3 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-L 4 -120 0 -100 0 {}
-T {VDD} -95 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-L 4 -120 20 -100 20 {}
-T {VSS} -95 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=CLK dir=inout}
-L 4 -120 40 -100 40 {}
-T {CLK} -95 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=PD dir=inout}
-L 4 -120 60 -100 60 {}
-T {PD} -95 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=FIRE dir=inout}
-L 4 -120 80 -100 80 {}
-T {FIRE} -95 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=SAMPLE dir=inout}
-L 4 -120 100 -100 100 {}
-T {SAMPLE} -95 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=PH_A dir=inout}
-L 4 -120 120 -100 120 {}
-T {PH_A} -95 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=PH_B dir=inout}
-L 4 -120 140 -100 140 {}
-T {PH_B} -95 134 0 0 0.2 0.2 {}
+B 4 -80 -80 80 80 {}
+L 4 0 -100 0 -80 {}
+L 4 0 80 0 100 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 40 -80 40 {}
+L 4 80 -40 100 -40 {}
+L 4 80 0 100 0 {}
+L 4 80 40 100 40 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=CLK dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=PD dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=FIRE dir=in}
+B 5 97.5 -42.5 102.5 -37.5 {name=SAMPLE dir=out}
+B 5 97.5 -2.5 102.5 2.5 {name=PH_A dir=out}
+B 5 97.5 37.5 102.5 42.5 {name=PH_B dir=out}
+T {@symname} -45 55 0 0 0.25 0.25 {}
+T {@name} -80 -100 0 0 0.2 0.2 {}
+T {VDD} 5 -77 0 0 0.15 0.15 {}
+T {VSS} 5 65 0 0 0.15 0.15 {}
+T {CLK} -75 -47 0 0 0.15 0.15 {}
+T {PD} -75 -7 0 0 0.15 0.15 {}
+T {FIRE} -75 33 0 0 0.15 0.15 {}
+T {SAMPLE} 25 -47 0 0 0.15 0.15 {}
+T {PH_A} 40 -7 0 0 0.15 0.15 {}
+T {PH_B} 40 33 0 0 0.15 0.15 {}

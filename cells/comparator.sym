@@ -7,23 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 140 {}
-T {@symname} -60 -40 0 0 0.3 0.3 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-L 4 -120 0 -100 0 {}
-T {VDD} -95 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-L 4 -120 20 -100 20 {}
-T {VSS} -95 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=SAMPLE dir=inout}
-L 4 -120 40 -100 40 {}
-T {SAMPLE} -95 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=VFB dir=inout}
-L 4 -120 60 -100 60 {}
-T {VFB} -95 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VREF dir=inout}
-L 4 -120 80 -100 80 {}
-T {VREF} -95 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=DECIDE dir=inout}
-L 4 -120 100 -100 100 {}
-T {DECIDE} -95 94 0 0 0.2 0.2 {}
+B 4 -80 -60 80 60 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 40 -80 40 {}
+L 4 80 0 100 0 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=SAMPLE dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VFB dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=VREF dir=in}
+B 5 97.5 -2.5 102.5 2.5 {name=DECIDE dir=out}
+T {@symname} -50 15 0 0 0.25 0.25 {}
+T {@name} -80 -80 0 0 0.2 0.2 {}
+T {VDD} 5 -57 0 0 0.15 0.15 {}
+T {VSS} 5 45 0 0 0.15 0.15 {}
+T {SAMPLE} -75 -47 0 0 0.15 0.15 {}
+T {VFB} -75 -7 0 0 0.15 0.15 {}
+T {VREF} -75 33 0 0 0.15 0.15 {}
+T {DECIDE} 30 -7 0 0 0.15 0.15 {}

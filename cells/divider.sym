@@ -7,17 +7,18 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 100 {}
-T {@symname} -60 -40 0 0 0.3 0.3 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VOUT dir=inout}
-L 4 -120 0 -100 0 {}
-T {VOUT} -95 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VFB dir=inout}
-L 4 -120 20 -100 20 {}
-T {VFB} -95 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=VREF dir=inout}
-L 4 -120 40 -100 40 {}
-T {VREF} -95 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=VSS dir=inout}
-L 4 -120 60 -100 60 {}
-T {VSS} -95 54 0 0 0.2 0.2 {}
+B 4 -60 -60 60 60 {}
+L 4 -80 -40 -60 -40 {}
+L 4 60 -40 80 -40 {}
+L 4 -80 40 -60 40 {}
+L 4 0 60 0 80 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=VOUT dir=inout}
+B 5 77.5 -42.5 82.5 -37.5 {name=VFB dir=out}
+B 5 -82.5 37.5 -77.5 42.5 {name=VREF dir=in}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+T {@symname} -40 -10 0 0 0.25 0.25 {}
+T {@name} -60 -80 0 0 0.2 0.2 {}
+T {VOUT} -55 -47 0 0 0.15 0.15 {}
+T {VFB} 30 -47 0 0 0.15 0.15 {}
+T {VREF} -55 33 0 0 0.15 0.15 {}
+T {VSS} 5 45 0 0 0.15 0.15 {}

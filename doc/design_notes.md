@@ -4,7 +4,13 @@ Each entry is a failure met while the doubler was built, with its cause and the 
 
 ## Schematics and build
 
-**xschem netlists exited with status 10.** The generated schematics first used ipin and opin symbols for the ports, and xschem's netlister exits non-zero on them in batch mode even when the netlist is complete. Every port of a leaf cell is now an iopin, so a non-zero exit is a real failure again.
+**xschem netlists exited with status 10.** The generated schematics first used ipin and opin symbols for the ports, and xschem's netlister exits non-zero on them in batch mode even when the netlist is complete. Every port of a generated cell is now an iopin, so a non-zero exit is a real failure again. The drawn cells use ipin and opin and netlist with status 0: status 10 is xschem's connectivity check, which a gate pin left open (a page of unwired gates) also trips.
+
+**Gate parameter ln stopped ngspice.** The first gate cells named the NMOS length `ln`, and ngspice stopped with 'Undefined parameter [l]', because `ln` is its natural logarithm. The gate parameters are nw, nl, pw and pl (pwa and pla for the PMOS of input A in the NOR gates, inw and ipw for the level shifter's input inverter).
+
+**netgen compared gate instances at their default sizes.** netgen reads a subcircuit's parameters but not an instance's values for them, so a hierarchical netlist of the drawn cells compared every gate at the symbol's defaults. `make compare` first flattens each netlist with xschem's flatten.awk, which writes each gate's devices with the instance's sizes.
+
+**Redrawn cells checked against the generated ones.** clock_gen, comparator, divider and reservoir were redrawn by hand with wires and gate cells. The netlists of the generated schematics were kept (`make netlists`, build/netlist/*.spice copied aside), and `make compare OLD=that folder` compared each new netlist, flattened, with netgen against the old one, device by device: no parallel or series merging, w, l, ng and m compared, only source and drain swappable (tools/netgen_exact.tcl). Every cell gave 'Circuits match uniquely' with no property error: clock_gen 93 devices, comparator 39, divider 18 and reservoir 31 (control 225 and pump_core 142, not redrawn, also match). A width changed on purpose in one gate instance was reported as a property error. At tt the clock_gen bench printed the same figures as before (sample_ns 3.1749, adv_ns 1.1565, overlap_ns 0.29989, missed 0, idd_ua 9.4984, pd_leak_na 6.4038), and so did the comparator bench (decide_ns 0.83853, kick_diff_mv 0.40844, wrong 0, idd_ua 16.869).
 
 **make deleted the generated symbols.** The pattern rule that writes a schematic and its symbol made the symbol an intermediate file, and make removed it after netlisting. The Makefile marks every target as secondary.
 
