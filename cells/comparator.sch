@@ -11,10 +11,10 @@ T {cross-coupled inverters} -180 -280 0 0 0.3 0.3 {}
 T {reset to VDD} 800 -280 0 0 0.3 0.3 {}
 T {tail and input pair} -120 330 0 0 0.3 0.3 {}
 T {regenerates after the NMOS pair, kept small for current} -280 -125 0 1 0.2 0.2 {}
-T {1.2 um2, minimum latch gave 20 mV sigma offset} -280 -25 0 1 0.2 0.2 {}
-T {1.2 um2, minimum latch gave 20 mV sigma offset} 280 -25 0 0 0.2 0.2 {}
-T {3 um2, 9.5 mV 3-sigma pair offset} -280 75 0 1 0.2 0.2 {}
-T {3 um2, 9.5 mV 3-sigma pair offset} 280 75 0 0 0.2 0.2 {}
+T {1.8 um2, minimum latch gave 20 mV sigma offset} -280 -25 0 1 0.2 0.2 {}
+T {1.8 um2, minimum latch gave 20 mV sigma offset} 280 -25 0 0 0.2 0.2 {}
+T {4 um2, 8.2 mV 3-sigma pair offset} -280 75 0 1 0.2 0.2 {}
+T {4 um2, 8.2 mV 3-sigma pair offset} 280 75 0 0 0.2 0.2 {}
 N -1000 -200 940 -200 {lab=SAMPLE}
 N -1000 -160 880 -160 {lab=VDD}
 N -1000 300 260 300 {lab=VSS}
@@ -76,11 +76,11 @@ C {iopin.sym} -1000 300 0 1 {name=p3 lab=VSS}
 C {ipin.sym} -1000 100 0 0 {name=p4 lab=VFB}
 C {ipin.sym} 1000 100 0 1 {name=p5 lab=VREF}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 -100 0 1 {name=Mlp_fb w=1u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 0 0 1 {name=Mln_fb w=3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 0 {name=Min_fb w=4u l=0.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 0 0 1 {name=Mln_fb w=4.5u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 0 {name=Min_fb w=4u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -100 0 0 {name=Mlp_ref w=1u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 0 {name=Mln_ref w=3u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 100 0 1 {name=Min_ref w=4u l=0.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 0 {name=Mln_ref w=4.5u l=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 100 0 1 {name=Min_ref w=4u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 220 0 0 {name=Mtail w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 220 0 0 {name=l1 lab=SAMPLE}
 C {lab_wire.sym} -420 -60 0 0 {name=l2 lab=OFB}
@@ -128,8 +128,8 @@ C {lab_pin.sym} -360 660 0 0 {name=l6 lab=VSS}
 C {gates/inv.sym} -340 560 0 0 {name=xdi nw=0.3u nl=0.13u pw=0.5u pl=0.13u}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 480 0 0 {name=Mdu2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 560 0 0 {name=Mdn2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 570 0 0 {name=Mdm_fb w=2u l=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 570 0 0 {name=Mdm_ref w=2u l=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 570 0 0 {name=Mdm_fb w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 570 0 0 {name=Mdm_ref w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l7 lab=VFB}
 C {lab_pin.sym} 840 570 0 0 {name=l8 lab=VREF}
 T {output sense, one inverter and one NOR input on each side} 1200 -540 0 0 0.3 0.3 {}

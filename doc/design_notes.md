@@ -69,3 +69,7 @@ Each entry is a failure met while the doubler was built, with its cause and the 
 3. With its output held at 1.1 V at slow, the pump core alone delivers no current (-22 uA): both top plates stay at the output voltage on every edge. At 1.4 V it delivers 459 uA, but its charging plate ends 587 mV below VDD. The pump core only works near its regulated output, so wake and start-up still fail at tt and slow. At fast, where VDD is 1.32 V, wake settles in 1.14 us and start-up in 2.94 us. The failure is recorded as the row pump_delivery_near_vdd and stays open.
 
 **The settle time passed on a stuck output.** The settle time was taken against the mean of the last 0.5 us, so an output stuck at 0.16 V read as settled in 2 to 3 us and met the wake and start-up rows. The measurement now fails when the final value is not within 54 mV of 1.8 V.
+
+## Accuracy
+
+**Comparator offset near the whole mismatch budget.** With the cells redrawn, the netlist order changed and so did the fixed-seed draws. The 10-seed comparator_offset run at tt then gave a sigma of 7.72 mV at VFB, about 46 mV (3 sigma) at VOUT, more than the 42 mV of the first run and more than the budget. The input pair went from 3 to 4 um2 (4 um / 1 um, dummies 2 um / 2 um to keep the channel-charge cancellation) and the latch NMOS from 3 to 4.5 um wide. The same run gives 7.17 mV. An 8 um2 pair gave 4.63 mV but made 9 wrong decisions at slow and drew 33 uA at tt, so it was not kept. The comparator bench gives a decision of 1.51 ns at slow and 21.3 uA at tt (16.9 uA before).
