@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := clock_gen comparator control pump_core divider reservoir
 # drawn from a device list by tools/draw_schematic.py until they are redrawn in xschem
-GENERATED := control pump_core
+GENERATED := pump_core
 GATES := $(wildcard cells/gates/*.sch cells/gates/*.sym)
 # xschem finds the gate symbols (gates/NAME.sym) under cells/ and writes each subcircuit to a file of its own
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem --rcfile $(XSCHEMRC) \

@@ -7,29 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 180 {}
-T {@symname} -60 -40 0 0 0.3 0.3 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
+B 4 -100 -80 100 80 {}
+L 4 0 -100 0 -80 {}
+L 4 0 80 0 100 {}
+L 4 -120 -40 -100 -40 {}
 L 4 -120 0 -100 0 {}
-T {VDD} -95 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-L 4 -120 20 -100 20 {}
-T {VSS} -95 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=PD dir=inout}
 L 4 -120 40 -100 40 {}
-T {PD} -95 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=TEST dir=inout}
-L 4 -120 60 -100 60 {}
-T {TEST} -95 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=DECIDE dir=inout}
-L 4 -120 80 -100 80 {}
-T {DECIDE} -95 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=FIRE dir=inout}
-L 4 -120 100 -100 100 {}
-T {FIRE} -95 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=DISCHARGE dir=inout}
-L 4 -120 120 -100 120 {}
-T {DISCHARGE} -95 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=PRECHARGE dir=inout}
-L 4 -120 140 -100 140 {}
-T {PRECHARGE} -95 134 0 0 0.2 0.2 {}
+L 4 100 -40 120 -40 {}
+L 4 100 0 120 0 {}
+L 4 100 40 120 40 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=PD dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=TEST dir=in}
+B 5 -122.5 37.5 -117.5 42.5 {name=DECIDE dir=in}
+B 5 117.5 -42.5 122.5 -37.5 {name=FIRE dir=out}
+B 5 117.5 -2.5 122.5 2.5 {name=DISCHARGE dir=out}
+B 5 117.5 37.5 122.5 42.5 {name=PRECHARGE dir=out}
+T {@symname} -30 55 0 0 0.25 0.25 {}
+T {@name} -100 -100 0 0 0.2 0.2 {}
+T {VDD} 5 -77 0 0 0.15 0.15 {}
+T {VSS} 5 65 0 0 0.15 0.15 {}
+T {PD} -95 -47 0 0 0.15 0.15 {}
+T {TEST} -95 -7 0 0 0.15 0.15 {}
+T {DECIDE} -95 33 0 0 0.15 0.15 {}
+T {FIRE} 62 -47 0 0 0.15 0.15 {}
+T {DISCHARGE} 29 -7 0 0 0.15 0.15 {}
+T {PRECHARGE} 29 33 0 0 0.15 0.15 {}

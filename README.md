@@ -76,7 +76,7 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 | reservoir | xschem | 380 pF output capacitor, hv discharge switch and hv precharge PMOS on a switched n-well |
 | doubler | SPICE | top level that connects the leaves |
 
-clock_gen, comparator, divider and reservoir are drawn in xschem, and their committed schematics are the source: devices joined by wires, grouped by function, with the reason for each size beside its device. Repeated logic is placed from small drawn gate cells under `cells/gates/` (inv, nand2, nor2, nor3, aoi22, tgate, lshift_up), whose transistor sizes are symbol parameters. control and pump_core are still generated from their device lists under `cells/src/` by `tools/draw_schematic.py` (`make schematics`) until they are redrawn.
+clock_gen, comparator, control, divider and reservoir are drawn in xschem, and their committed schematics are the source: devices joined by wires, grouped by function, with the reason for each size beside its device. Repeated logic is placed from small drawn gate cells under `cells/gates/` (inv, nand2, nor2, nor3, aoi22, tgate, lshift_up), whose transistor sizes are symbol parameters. pump_core is still generated from its device list under `cells/src/` by `tools/draw_schematic.py` (`make schematics`) until it is redrawn.
 
 xschem builds the netlists that the benches use (`make netlists`): `build/netlist/CELL.spice` holds the cell's own subcircuit, and `build/netlist/gates/` one file a gate, which the sign-off configuration includes once in every deck. `make compare OLD=folder` flattens each cell and compares it device by device with earlier netlists in netgen, to show that a redraw left the circuit unchanged.
 

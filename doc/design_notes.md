@@ -12,6 +12,8 @@ Each entry is a failure met while the doubler was built, with its cause and the 
 
 **Redrawn cells checked against the generated ones.** clock_gen, comparator, divider and reservoir were redrawn by hand with wires and gate cells. The netlists of the generated schematics were kept (`make netlists`, build/netlist/*.spice copied aside), and `make compare OLD=that folder` compared each new netlist, flattened, with netgen against the old one, device by device: no parallel or series merging, w, l, ng and m compared, only source and drain swappable (tools/netgen_exact.tcl). Every cell gave 'Circuits match uniquely' with no property error: clock_gen 93 devices, comparator 39, divider 18 and reservoir 31 (control 225 and pump_core 142, not redrawn, also match). A width changed on purpose in one gate instance was reported as a property error. At tt the clock_gen bench printed the same figures as before (sample_ns 3.1749, adv_ns 1.1565, overlap_ns 0.29989, missed 0, idd_ua 9.4984, pd_leak_na 6.4038), and so did the comparator bench (decide_ns 0.83853, kick_diff_mv 0.40844, wrong 0, idd_ua 16.869).
 
+**control redrawn and checked the same way.** control was redrawn by hand in seven groups, with the TEST inverter, the two timer threshold inverters, the DISCHARGE driver, the PRECHARGE NOR and the TLB NOR of the test-mode latch placed from the gate cells, and the FIRE gate, the latch and the DISCHARGE gate drawn as transistors. Compared with the netlist of the generated schematic, it gave 'Circuits match uniquely' with no property error, at 51 devices on each side (44 MOS, 4 rhigh, one MIM capacitor and two wire estimates), and the other five cells still match. The control bench at tt printed the same figures as before (precharge_us 0.48746, fire_ns 0.12586, fire_fall_ns 0.13656, discharge_ns 30.123, idd_ua 1.7841, pd_leak_na 98.55, every error count 0), and so did the control_powerup bench from all four forced states of DONE and TL (overlap_ns 0, state_errors 0, precharge_end_us 1.5071 to 1.5072). Its first netlist exited with status 10 although it was complete, because the symbol pins were still inout against the ipin and opin ports. xschem writes that mismatch only to its log (-l file). The symbol now has the directions of the ports, in the same pin order.
+
 **make deleted the generated symbols.** The pattern rule that writes a schematic and its symbol made the symbol an intermediate file, and make removed it after netlisting. The Makefile marks every target as secondary.
 
 ## Simulation
