@@ -46,7 +46,7 @@ Each entry is a failure met while the doubler was built, with its cause and the 
 
 **Counter lost its state at fast.** Stage 4 of the counter in control dropped its value at the fast corner. Each stage now has its own local clock inverters, and its feedback is weak enough to lose to the input path while the two clock phases overlap.
 
-**control had no power-up state.** After a supply ramp with PD low, the DONE latch and the test-mode latch (TL) of the counter design kept whatever state the ramp left. With TL high and DONE low, PRECHARGE and DISCHARGE were on together (511 uA at tt until the first DECIDE, and for ever with CLK stopped), and with DONE high the precharge was skipped. The seven-stage counter (222 transistors, the largest block of the doubler for a 64-count delay) was replaced by an RC timer: a switched 1 Mohm rhigh resistor charges a 0.8 pF MIM capacitor from the release of PD or from the supply ramp, and DONE is the capacitor voltage through two inverters. DONE is therefore a function of a capacitor that powers up empty, and TL is cleared while DONE is low. The cell has 49 transistors. The control bench gives a precharge of 0.49 us at tt, 0.72 us at slow and 0.33 us at fast, against 0.64 us for 64 decisions. The control_powerup bench ramps the supply with DECIDE held low (clock stopped) from each of the four forced states of DONE and TL, and finds no overlap of PRECHARGE and DISCHARGE and the right states after the ramp. On the counter design the same bench never ends the precharge (its measure fails), and the run is void.
+**control had no power-up state.** After a supply ramp with PD low, the DONE latch and the test-mode latch (TL) of the counter design kept whatever state the ramp left. With TL high and DONE low, PRECHARGE and DISCHARGE were on together (511 uA at tt until the first DECIDE, and for ever with CLK stopped), and with DONE high the precharge was skipped. The seven-stage counter (222 transistors, the largest block of the doubler for a 64-count delay) was replaced by an RC timer: a switched 1 Mohm rhigh resistor charges a 0.8 pF MIM capacitor from the release of PD or from the supply ramp, and DONE is the capacitor voltage through two inverters. DONE is therefore a function of a capacitor that powers up empty, and TL is cleared while DONE is low. The cell has 44 transistors. The control bench gives a precharge of 0.49 us at tt, 0.72 us at slow and 0.33 us at fast, against 0.64 us for 64 decisions. The control_powerup bench ramps the supply with DECIDE held low (clock stopped) from each of the four forced states of DONE and TL, and finds no overlap of PRECHARGE and DISCHARGE and the right states after the ramp. On the counter design the same bench never ends the precharge (its measure fails), and the run is void.
 
 ## Benches
 
