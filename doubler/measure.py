@@ -78,6 +78,11 @@ def minimum(t, v, a, b):
     return float(span(t, v, a, b)[1].min())
 
 
+def maximum(t, v, a, b):
+    """Largest value of v over [a, b]."""
+    return float(span(t, v, a, b)[1].max())
+
+
 def peak_to_peak(t, v, a, b):
     """Largest minus smallest value of v over [a, b]."""
     values = span(t, v, a, b)[1]

@@ -3,7 +3,9 @@
 import argparse
 import math
 import os
+import re
 import sys
+from itertools import combinations
 from pathlib import Path
 
 import numpy as np
@@ -13,9 +15,14 @@ from doubler.measure import MeasureError
 
 VOUT_TARGET = 1.8
 VOUT_TOLERANCE = 0.054
-PUMP_START = 60e-9
+PUMP_START = 300e-9
+PUMP_RESTART = 600e-9
 PMOS_A = "i(@n.xdut.xmpo_a.nsg13_hv_pmos[ids])"
 PMOS_B = "i(@n.xdut.xmpo_b.nsg13_hv_pmos[ids])"
+WELL = "v(xdut.vw)"
+
+# pump_core ports as the pump bench connects them (VSS is ground)
+PUMP_PORTS = {"vdd": "v(vdd)", "vss": None, "vout": "v(vout)", "ph_a": "v(pha)", "ph_b": "v(phb)"}
 
 
 def need(vectors, *names):
@@ -90,18 +97,53 @@ def powerdown(vectors):
     yield "idd_ua", 1e6 * measure.periodic_mean(t, -vdd_current, rises, 1e-6)
 
 
-def pump(vectors):
-    t, delivered, hold, vdd, pha, top_a, top_b, pmos_a, pmos_b = need(
-        vectors, "time", "i(vhold)", "v(hold)", "v(vdd)", "v(pha)", "v(xdut.top_a)", "v(xdut.top_b)", PMOS_A, PMOS_B)
+def hv_devices(folder, cell="pump_core"):
+    """Name and terminal nodes (d, g, s, b) of every sg13_hv device of cell in the netlists a run includes."""
+    listing = Path(folder) / "cells.spice"
+    try:
+        files = [Path(folder) / path for path in re.findall(r'^\.include\s+"?([^"\s]+)"?', listing.read_text(), re.M)]
+        lines = [line for path in files for line in path.read_text().splitlines()]
+    except OSError as error:
+        raise MeasureError(f"cannot read the netlists of the run: {error}") from error
 
-    # Skip the first three periods for every figure, because the bootstrap
-    # capacitors start from the operating point and settle over two packets.
+    # keep the devices between .subckt cell and its .ends
+    devices, inside = [], False
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) >= 6 and words[0][0] in "Xx" and words[5].startswith("sg13_hv_"):
+            devices.append((words[0], [node.lower() for node in words[1:5]]))
+    if not devices:
+        raise MeasureError(f"no sg13_hv device found in {cell}")
+    return devices
+
+
+def node_wave(vectors, node):
+    """Voltage of a pump_core node in the pump bench, with VSS as zero."""
+    name = PUMP_PORTS.get(node, f"v(xdut.{node})")
+    if name is None:
+        return np.zeros_like(vectors["time"])
+    return need(vectors, name)[0]
+
+
+def pump(vectors, folder=".", start=None):
+    t, delivered, hold, vdd, pha, top_a, top_b, well, pmos_a, pmos_b = need(
+        vectors, "time", "i(vhold)", "v(hold)", "v(vdd)", "v(pha)", "v(xdut.top_a)", "v(xdut.top_b)", WELL,
+        PMOS_A, PMOS_B)
+
+    # Take every figure after PUMP_START, once the driver and well rails have
+    # come up from the operating point (PUMP_RESTART from discharged rails).
+    start = PUMP_START if start is None else start
     edges = measure.logic_edges(t, pha, vdd)
     rises = measure.logic_edges(t, pha, vdd, "rise")
     falls = measure.logic_edges(t, pha, vdd, "fall")
-    edges, rises, falls = (times[times >= PUMP_START] for times in (edges, rises, falls))
+    edges, rises, falls = (times[times >= start] for times in (edges, rises, falls))
+    end = t[-1]
 
-    current = measure.periodic_mean(t, delivered, rises, PUMP_START)
+    current = measure.periodic_mean(t, delivered, rises, start)
     yield "delivered_ua", 1e6 * current
 
     # half A charges while PH_A is low, half B while it is high
@@ -109,16 +151,33 @@ def pump(vectors):
     shortfalls += [measure.value_at(t, vdd, x) - measure.value_at(t, top_b, x) for x in falls]
     yield "shortfall_mv", 1e3 * measure.worst(shortfalls, "charge phase")
 
+    # junctions of the top plates: to the substrate and to the output PMOS n-well
+    yield "top_min_v", min(measure.minimum(t, top, start, end) for top in (top_a, top_b))
+    yield "top_well_max_v", max(measure.maximum(t, top - well, start, end) for top in (top_a, top_b))
+
+    # largest voltage across any two terminals of a thick-oxide device
+    pairs = []
+    for name, nodes in hv_devices(folder):
+        waves = [node_wave(vectors, node) for node in nodes]
+        pairs += [measure.maximum(t, np.abs(a - b), start, end) for a, b in combinations(waves, 2)]
+    yield "hv_max_v", measure.worst(pairs, "device terminal pair")
+
     # The PSP ids probe reads positive whichever way the channel conducts, so
     # current counts as returned only while the top plate is below the hold voltage.
     packet = current * np.mean(np.diff(edges))
+    if not packet > 0:
+        raise MeasureError(f"the pump delivers {1e6 * current:.4g} uA, so there is no packet to compare with")
     level = float(np.mean(hold))
     returned = [measure.charge(t, np.where(top < level, np.abs(pmos), 0.0), a, b)
                 for pmos, top in ((pmos_a, top_a), (pmos_b, top_b)) for a, b in zip(edges[:-1], edges[1:])]
     yield "reverse_pct", 100 * measure.worst(returned, "half period") / packet
 
 
-BENCHES = {bench.__name__: bench for bench in (regulation, wake, startup, step, testmode, powerdown, pump)}
+def pump_start(vectors, folder="."):
+    return pump(vectors, folder, PUMP_RESTART)
+
+
+BENCHES = {bench.__name__: bench for bench in (regulation, wake, startup, step, testmode, powerdown, pump, pump_start)}
 
 
 def number(value):
@@ -144,7 +203,9 @@ def main(argv=None):
         print(f"post {args.bench}: {len(vectors)} vectors of {points} points from {path}", file=sys.stderr)
 
         # print each figure as soon as it is known
-        for name, value in BENCHES[args.bench](vectors):
+        pumps = ("pump", "pump_start")
+        figures = BENCHES[args.bench](vectors, folder) if args.bench in pumps else BENCHES[args.bench](vectors)
+        for name, value in figures:
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not a number")
             print(f"{name} = {number(value)}", flush=True)

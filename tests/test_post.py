@@ -12,6 +12,7 @@ from conftest import figures, pulses, toggles, write_raw
 from doubler import post
 
 ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
 PMOS_A = "i(@n.xdut.xmpo_a.nsg13_hv_pmos[ids])"
 PMOS_B = "i(@n.xdut.xmpo_b.nsg13_hv_pmos[ids])"
 
@@ -183,59 +184,123 @@ def test_powerdown(tmp_path, capsys):
     assert found["idd_ua"] == pytest.approx(2.7, rel=1e-3)
 
 
-def pump_run(lows_a, lows_b, reverse_a, reverse_b):
+def pump_run(lows_a, lows_b, reverse_a, reverse_b, peaks=(2.3, 2.3), gate_peak=3.1):
     """60 ns of the pump core, PH_A rising at 2.05, 22.05 and 42.05 ns and falling 10 ns later, 700 uA after 20 ns."""
     t = np.linspace(0, 60e-9, 6001)
     rises = np.array([2.05e-9, 22.05e-9, 42.05e-9])
     falls = rises + 10e-9
 
-    # each top plate holds a known value around the end of its charge phase and 2.3 V otherwise
-    def plate(ends, lows, others):
+    # each top plate holds a known value around the end of its charge phase and its peak otherwise
+    def plate(ends, lows, others, peak):
         corners, levels = [], []
-        for time, level in sorted(list(zip(ends, lows)) + [(x, 2.3) for x in others]):
+        for time, level in sorted(list(zip(ends, lows)) + [(x, peak) for x in others]):
             corners += [time - 1e-9, time + 1e-9]
             levels += [level, level]
         return np.interp(t, corners, levels)
 
-    top_a = plate(rises, [1.0, *lows_a], falls)
-    top_b = plate(falls, [1.0, *lows_b], rises)
+    top_a = plate(rises, [1.0, *lows_a], falls, peaks[0])
+    top_b = plate(falls, [1.0, *lows_b], rises, peaks[1])
 
     # forward current of 2 mA in both halves, returned current while a top plate sits low
     returned_a = pulses(t, [3e-9, 24e-9], 0.2e-9, reverse_a) * (top_a < 1.8)
     returned_b = pulses(t, [5e-9, 35e-9], 0.2e-9, reverse_b) * (top_b < 1.8)
     forward_a = 2e-3 * (top_a > 1.8)
     forward_b = 2e-3 * (top_b > 1.8)
+
+    # bootstrap pulses to gate_peak after 20 ns, and one to 3.6 V before, which must not count
+    gate = 1.2 + pulses(t, [8e-9], 2e-9, 2.4) + pulses(t, [30e-9, 50e-9], 2e-9, gate_peak - 1.2)
     return {"time": t, "i(vhold)": np.where(t < 20e-9, 2e-3, 700e-6), "v(hold)": np.full_like(t, 1.8),
-            "v(vdd)": np.full_like(t, 1.2),
+            "v(vdd)": np.full_like(t, 1.2), "v(vout)": np.full_like(t, 1.8),
             "v(pha)": toggles(t, np.sort(np.concatenate((rises, falls))), 1.2),
-            "v(xdut.top_a)": top_a, "v(xdut.top_b)": top_b,
+            "v(xdut.top_a)": top_a, "v(xdut.top_b)": top_b, "v(xdut.vw)": np.full_like(t, 2.8),
+            "v(xdut.gn_a)": gate, "v(xdut.gp_a)": np.zeros_like(t),
             PMOS_A: forward_a + returned_a, PMOS_B: forward_b + returned_b}
 
 
-@pytest.mark.parametrize("lows_a, lows_b, reverse_a, reverse_b", [
-    ((1.17, 1.15), (1.16, 1.18), 1e-3, 2e-3),
-    ((1.17, 1.18), (1.15, 1.16), 2e-3, 1e-3),
-])
-def test_pump(tmp_path, capsys, monkeypatch, lows_a, lows_b, reverse_a, reverse_b):
+def pump_folder(folder, vectors, netlist=CASES / "pump_core_hv.spice"):
+    """Run folder with the pump raw file and a cell listing that includes netlist."""
+    write_raw(folder / "pump.raw", vectors)
+    (folder / "cells.spice").write_text(f'.include "{netlist}"\n')
+    return folder
+
+
+@pytest.fixture
+def short_start(monkeypatch):
     # shorten the skipped start so that the 60 ns synthetic run keeps two periods
     monkeypatch.setattr(post, "PUMP_START", 20e-9)
-    write_raw(tmp_path / "pump.raw", pump_run(lows_a, lows_b, reverse_a, reverse_b))
+
+
+@pytest.mark.parametrize("lows_a, lows_b, reverse_a, reverse_b, peaks", [
+    ((1.17, 1.15), (1.16, 1.18), 1e-3, 2e-3, (2.3, 2.6)),
+    ((1.17, 1.18), (1.15, 1.16), 2e-3, 1e-3, (2.6, 2.3)),
+])
+def test_pump(tmp_path, capsys, short_start, lows_a, lows_b, reverse_a, reverse_b, peaks):
+    pump_folder(tmp_path, pump_run(lows_a, lows_b, reverse_a, reverse_b, peaks))
     code, found = run("pump", tmp_path, capsys)
     assert code == 0
     assert found["delivered_ua"] == pytest.approx(700, rel=1e-6)
     assert found["shortfall_mv"] == pytest.approx(50, abs=1e-3)
+    assert found["top_min_v"] == pytest.approx(1.15, abs=1e-6)
+    assert found["top_well_max_v"] == pytest.approx(2.6 - 2.8, abs=1e-6)
+    assert found["hv_max_v"] == pytest.approx(3.1, abs=1e-6)
     assert found["reverse_pct"] == pytest.approx(100 * 0.2e-12 / 7e-12, rel=1e-3)
 
 
-def test_pump_reverse_follows_the_hold(tmp_path, capsys, monkeypatch):
+@pytest.mark.parametrize("gate_peak, expected", [(3.1, 3.1), (2.7, 2.8)])
+def test_pump_hv_pair(tmp_path, capsys, short_start, gate_peak, expected):
+    # the worst pair is GN_A to VSS of the charge switch, or VW to GP_A of the output switch
+    pump_folder(tmp_path, pump_run((1.17, 1.15), (1.16, 1.18), 1e-3, 2e-3, gate_peak=gate_peak))
+    code, found = run("pump", tmp_path, capsys)
+    assert code == 0
+    assert found["hv_max_v"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_pump_reverse_follows_the_hold(tmp_path, capsys, short_start):
     # with the hold at 2.5 V the 2.3 V top plates sit below it, so their forward current counts as returned
-    monkeypatch.setattr(post, "PUMP_START", 20e-9)
     vectors = pump_run((1.17, 1.15), (1.16, 1.18), 1e-3, 2e-3)
     vectors["v(hold)"] = np.full_like(vectors["time"], 2.5)
-    write_raw(tmp_path / "pump.raw", vectors)
+    pump_folder(tmp_path, vectors)
     code, found = run("pump", tmp_path, capsys)
     assert code == 0
     assert found["reverse_pct"] > 10 * 100 * 0.2e-12 / 7e-12
+
+
+def test_pump_reverse_needs_a_packet(tmp_path, capsys, short_start):
+    # a pump that draws from its output has no packet, so the reverse share must fail, not pass
+    vectors = pump_run((1.17, 1.15), (1.16, 1.18), 1e-3, 2e-3)
+    vectors["i(vhold)"] = np.full_like(vectors["time"], -20e-6)
+    pump_folder(tmp_path, vectors)
+    code, found = run("pump", tmp_path, capsys)
+    assert code == 1
+    assert found["delivered_ua"] == pytest.approx(-20, rel=1e-6)
+    assert "reverse_pct" not in found
+
+
+def test_pump_start_skips_the_restart(tmp_path, capsys, monkeypatch):
+    # 2 mA before 20 ns and 700 uA after: the pump bench averages from the first edge, the start bench from 22 ns
+    monkeypatch.setattr(post, "PUMP_START", 1e-9)
+    monkeypatch.setattr(post, "PUMP_RESTART", 20e-9)
+    vectors = pump_run((1.17, 1.15), (1.16, 1.18), 1e-3, 2e-3)
+    write_raw(tmp_path / "pump_start.raw", vectors)
+    pump_folder(tmp_path, vectors)
+    _, found = run("pump", tmp_path, capsys)
+    code, restarted = run("pump_start", tmp_path, capsys)
+    assert code == 0
+    assert restarted["delivered_ua"] == pytest.approx(700, rel=1e-6)
+    assert found["delivered_ua"] == pytest.approx((2e3 * 17.95 + 700 * 22.05) / 40, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["no listing", "no hv device", "no well"])
+def test_pump_missing_input(tmp_path, capsys, short_start, damage):
+    vectors = pump_run((1.17, 1.15), (1.16, 1.18), 1e-3, 2e-3)
+    if damage == "no well":
+        del vectors["v(xdut.vw)"]
+    pump_folder(tmp_path, vectors, CASES / "rc_step.sp" if damage == "no hv device" else CASES / "pump_core_hv.spice")
+    if damage == "no listing":
+        (tmp_path / "cells.spice").unlink()
+    code, found = run("pump", tmp_path, capsys)
+    assert code == 1
+    assert "hv_max_v" not in found and "reverse_pct" not in found
 
 
 def test_missing_file(tmp_path, capsys):

@@ -70,7 +70,7 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 | clock_gen | xschem | gates CLK in power-down, makes the comparator's sample pulse on both edges, advances the pump phase while FIRE is high |
 | comparator | xschem | StrongARM with an NMOS input pair and a return-to-zero output, held in reset while SAMPLE is low |
 | control | xschem | FIRE, DISCHARGE and PRECHARGE from DECIDE, TEST and PD |
-| pump_core | xschem | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches and local break-before-make ordering |
+| pump_core | xschem | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches on a well rail above every top plate, a driver rail fed by a slice of each half, and local break-before-make ordering |
 | divider | xschem | rhigh divider with MIM speed-up capacitors, and equal MIM unit cells on VREF |
 | reservoir | xschem | 380 pF output capacitor, hv discharge switch and hv precharge PMOS on a switched n-well |
 | doubler | SPICE | top level that connects the leaves |
@@ -87,7 +87,8 @@ Each leaf cell is kept as a device list under `cells/src/`, with the reason for 
 | step | 0 to 200 uA and back | error_mv |
 | testmode | TEST high with 50 and 200 uA, then TEST low | rout_ohm, vout_exit_v |
 | powerdown | PD high with CLK running | idd_ua |
-| pump | pump_core alone, VOUT held at 1.8 V | delivered_ua, shortfall_mv, reverse_pct |
+| pump | pump_core alone, VOUT held at 1.8 V, 500 ns, figures over the last 200 ns | delivered_ua, shortfall_mv, top_min_v, top_well_max_v, hv_max_v, reverse_pct |
+| pump_start | as pump, with GN_A, GN_B, VAUX and VW at 0 V at the start, 800 ns | the same figures |
 | pump_leak | pump_core alone, both phases low | idd_na, iout_na |
 | comparator, clock_gen, control | one block alone | delays, currents and logic checks |
 

@@ -18,7 +18,43 @@ Each entry is a failure met while the doubler was built, with its cause and the 
 
 **Bottom-plate driver leakage at fast and 85 C.** The final PMOS of each bottom-plate driver leaks 4.3 nA/um at L = 0.13 um at ff and 85 C. It takes L = 0.25 um (0.69 nA/um), and its width went to 112 um to keep its on-resistance at slow.
 
-**Top plate above the well rail for a moment.** When a bottom plate rises, the top plate rises to about 0.6 V above VMAX before the output PMOS gate falls, so the PMOS drain-to-well junction is forward-biased for a fraction of a nanosecond. The reverse charge through the output PMOS stays zero in the pump bench, and the well rail is fed from VOUT through a 2 pF decoupling capacitor. This is open as a layout concern for the drawn core (substrate and well taps beside the output PMOS).
+**Top plate above the well rail for a moment.** In the first circuit a bottom plate lifted its top plate about 0.6 V above the well rail (the higher of VDD and VOUT) before the output PMOS gate fell, which forward-biased the PMOS drain-to-well junction on every transfer. The well now sits on VW, described below.
+
+## Pump switch drive
+
+The drive of pump_core now runs from two rails of its own. VAUX supplies the level shifters and the drivers of the output PMOS gate (GP) and of the bootstrap kick (K). It is fed by a driver slice in each half, one 3.5 pF MIM unit whose bottom plate is the main bottom plate and whose switches share the main gates (GN for charging, GP for transfer), so it pumps in step with its half and settles at about 2VDD less its load. VW carries the n-wells of the output PMOS and of the slice PMOS. It is taken from the bootstrap nodes through a cross-coupled PMOS pair, so it sits at VDD plus about 0.7 VAUX, above every top plate and below 3.3 V. Each charge switch is refreshed to VDD by a PMOS whose gate is K and whose well is GN, so GN reaches VDD from any level. A cross-coupled doubler driven from the phases in the VDD domain lifts VAUX to about 1.4 V at slow before any VAUX logic works, and two PMOS gated by VW hold VAUX at VDD, or at VOUT through the higher-of selector VMAX, until VW comes up. Each half orders its edges as before: the output PMOS turns off, then K kicks GN, then the bottom plate falls, and on the way back K falls, the bottom plate rises, and only then GP falls.
+
+The pump bench now runs 500 ns and takes its figures over the last 200 ns, because at slow the rails take up to 250 ns to come up from the operating point. It also prints the lowest top plate, the largest excess of a top plate over the output PMOS n-well, and the largest voltage across any two terminals of any sg13_hv device, found from the netlist that the run includes.
+
+| Corner | VOUT (V) | Delivered (uA) | Charging plate below VDD (mV) | Top plate above n-well, largest (V) | Top plate, lowest (V) | hv terminal pair, largest (V) | Reverse charge (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.2 | 1339 | 11.3 | -0.177 | 0.51 | 2.75 | below 0.001 |
+| tt | 1.22 | 1279 | 11.0 | -0.172 | 0.53 | 2.75 | below 0.001 |
+| tt | 1.4 | 1197 | 10.6 | -0.166 | 0.57 | 2.75 | below 0.001 |
+| tt | 1.8 | 782 | 8.0 | -0.137 | 0.76 | 2.75 | below 0.001 |
+| tt | 2.2 | 244 | 3.6 | -0.101 | 1.04 | 2.74 | below 0.001 |
+| slow | 0.2 | 894 | 18.7 | -0.191 | 0.57 | 2.48 | below 0.001 |
+| slow | 1.1 | 868 | 18.3 | -0.188 | 0.58 | 2.48 | below 0.001 |
+| slow | 1.4 | 782 | 17.4 | -0.181 | 0.62 | 2.47 | below 0.001 |
+| slow | 1.8 | 404 | 11.4 | -0.155 | 0.82 | 2.47 | below 0.001 |
+| slow | 1.96 | 214 | 7.6 | -0.142 | 0.93 | 2.47 | below 0.001 |
+| fast | 0.2 | 1820 | 13.1 | -0.168 | 0.46 | 2.96 | below 0.001 |
+| fast | 1.34 | 1683 | 12.5 | -0.160 | 0.51 | 2.96 | below 0.001 |
+| fast | 1.4 | 1644 | 12.3 | -0.158 | 0.53 | 2.96 | below 0.001 |
+| fast | 1.8 | 1210 | 10.0 | -0.136 | 0.71 | 2.96 | below 0.001 |
+| fast | 2.44 | 267 | 3.4 | -0.082 | 1.16 | 2.95 | 0.0028 |
+
+The run at 2VDD less 0.2 V stands for test mode, where the largest pair is GN to VSS of a charge switch (2.95 V at fast). With GN_A and GN_B forced to 0 V at the start, the figures at 1.8 V do not change at any corner. The pump_start bench forces VAUX, VW, GN_A and GN_B to 0 V and runs 800 ns; it reaches the figures of the table, to the printed digits, at 0.2, VDD + 20 mV, 1.4 and 1.8 V at slow and at the held outputs run at tt and fast, and at slow the rails are up within 400 ns. With both phases low and VOUT at 0 V (pump_leak) the pump sends 0.054 nA into VOUT at fast and draws 280 nA from VDD (233 nA before).
+
+The gate-off level of the output PMOS is VAUX, which stays 0.30 to 0.36 V below the top-plate peak in the 1 ns between the bottom plate rising and GP falling. The PMOS then has that much source-to-gate voltage, below its threshold, and the reverse charge stays below 0.01% of a packet. A rail that is pumped by a plate charged to VDD can't stay above that plate's own peak while it carries the drivers (83 uA at slow and 117 uA at fast with an ideal 2VDD rail). Lifting GP to VW after it reaches VAUX would need about 0.14 pC a half period, more than the bootstrap nodes can give, so it would need a third rail kicked from K and about 50 uA more from VAUX. This is still open.
+
+The drive took three attempts, each run with the pump bench at slow, tt and fast.
+
+**Top-plate catch onto the driver rail.** VAUX was fed from the main top plates through two series PMOS, one gated by the level-shifted GP request and one by the GP predriver, so the catch was open from the bottom plate rising until GP fell. The window was only about 0.4 ns and moved about 60 mV a packet into the 4 pF rail, so VAUX settled at 1.18 to 1.22 V at slow and 1.43 to 1.50 V at fast. At slow with VOUT at 1.8 V the pump delivered 89 uA and the charging plate ended 237 mV below VDD. With VAUX that low the GP level shifter took 6 ns to release, K rose at the next phase edge, and the charge phase was lost. Two fixes from this attempt stayed: the level shifters are four times wider (cross pair 2 um, pull-downs 8 um), and the refresh device is a PMOS, because an NMOS refresh gated from VAUX left GN a threshold below VDD. With VAUX held at 1.2 V the pump then delivers 234 uA at slow instead of 56 uA. A run with VAUX held at an ideal 2VDD also showed that the top plate peaks only 16 mV below it, so no rail fed from the top plates can also serve as their n-well.
+
+**Driver slice and well rail, started by a clamp.** The slice and VW went in, and VAUX was started only by a PMOS from VDD gated by VW. At fast with VOUT at 1.8 V this delivered 1205 uA with the charging plate 14.6 mV below VDD and the top plate 69 mV below its well. At slow the operating point left VAUX at 0.5 V and nothing switched. With VMAX behind the clamp it ran from the operating point (397 uA at 1.8 V, 16 mV), but from VAUX and VW at 0 V with VOUT at 0.2 V, 1.1 V or 1.4 V it stalled with VAUX between 0.9 and 1.05 V. The cause is the thick-oxide PMOS at ss and -40 C, which carries 3 uA per um at 1.0 V of source-to-gate voltage and 23 uA per um at 1.5 V, so with VAUX near VDD the four PMOS pull-ups in the GP and K paths take about 10 ns together.
+
+**Start doubler in the VDD domain.** A cross-coupled doubler driven from the phases was added in parallel with the slices. With 2 pF units it started the pump from VOUT at 0.2 V and from the operating point at every held output, but not from VAUX and VW at 0 V with VOUT at 1.1 or 1.4 V at slow, where VAUX stayed at 1.03 V. Unloaded it reaches 2.1 V at slow, but only 1.46 V with 30 uA, while the stalled VAUX logic draws about 35 uA per volt of VAUX, most of it in the GP swing. With one 3.5 pF unit a half and switches twice as wide it lifts VAUX far enough, and every start in the table above succeeds. This is the committed circuit.
 
 ## Comparator
 
