@@ -22,7 +22,7 @@ Each entry is a failure met while the doubler was built, with its cause and the 
 
 ## Pump switch drive
 
-The drive of pump_core now runs from two rails of its own. VAUX supplies the level shifters and the drivers of the output PMOS gate (GP) and of the bootstrap kick (K). It is fed by a driver slice in each half, one 3.5 pF MIM unit whose bottom plate is the main bottom plate and whose switches share the main gates (GN for charging, GP for transfer), so it pumps in step with its half and settles at about 2VDD less its load. VW carries the n-wells of the output PMOS and of the slice PMOS. It is taken from the bootstrap nodes through a cross-coupled PMOS pair, so it sits at VDD plus about 0.7 VAUX, above every top plate and below 3.3 V. Each charge switch is refreshed to VDD by a PMOS whose gate is K and whose well is GN, so GN reaches VDD from any level. A cross-coupled doubler driven from the phases in the VDD domain lifts VAUX to about 1.4 V at slow before any VAUX logic works, and two PMOS gated by VW hold VAUX at VDD, or at VOUT through the higher-of selector VMAX, until VW comes up. Each half orders its edges as before: the output PMOS turns off, then K kicks GN, then the bottom plate falls, and on the way back K falls, the bottom plate rises, and only then GP falls.
+The drive of pump_core now runs from two rails of its own. VAUX supplies the level shifters and the drivers of the output PMOS gate (GP) and of the bootstrap kick (K). It is fed by a driver slice in each half, one 3.5 pF MIM unit whose bottom plate is the main bottom plate and whose switches share the main gates (GN for charging, GP for transfer), so it pumps in step with its half and settles at about 2VDD less its load. VW carries the n-wells of the output PMOS and of the slice PMOS. It is taken from the bootstrap nodes through a cross-coupled PMOS pair, so it sits at VDD plus about 0.7 VAUX, above every top plate and below 3.3 V. Each charge switch is refreshed to VDD by a PMOS whose gate is K and whose well is GN, so GN reaches VDD from any level. A cross-coupled doubler driven from the phases in the VDD domain lifts VAUX to about 1.4 V at slow before any VAUX logic works, and two PMOS gated by VW hold VAUX at VDD, or at VOUT through the higher-of selector VMAX, until VW comes up. Each half orders its edges from its own gates: the output PMOS turns off, then K kicks GN, then the bottom plate falls, and on the way back K falls, the bottom plate rises, and only then GP falls. Because the charge switch is already on when the bottom plate falls, the top plate stays above VSS for any VOUT (0.46 V at the lowest), at the same charge from VDD as the usual order.
 
 The pump bench now runs 500 ns and takes its figures over the last 200 ns, because at slow the rails take up to 250 ns to come up from the operating point. It also prints the lowest top plate, the largest excess of a top plate over the output PMOS n-well, and the largest voltage across any two terminals of any sg13_hv device, found from the netlist that the run includes.
 
