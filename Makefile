@@ -1,11 +1,12 @@
 # Doubler build
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := clock_gen comparator control pump_core divider reservoir
 SOURCES := $(wildcard $(CELLS:%=cells/src/%.cir))
 BUILT := $(SOURCES:cells/src/%.cir=%)
 
-.PHONY: all setup schematics netlists test regulation clean
+.PHONY: all setup schematics netlists layout test regulation clean
 
 # keep the generated schematics and symbols
 .SECONDARY:
@@ -26,6 +27,17 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -n -s -x -q -o build/netlist $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
 	@grep -q '^.subckt $* ' $@ || (echo "no .subckt $* in $@"; exit 1)
+
+# draw the pump core with the kit's device generators
+layout: build/layout/pump_core.mag
+
+build/layout/pump_core.mag: layout/pump_core.tcl
+	rm -rf build/layout
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pump_core.tcl build/layout \
+	    </dev/null >build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep '^pump_core:' build/layout.log
+	@test -s build/layout/pump_core.gds || (echo "no GDS written, see build/layout.log"; exit 1)
 
 # install the Python packages the measurements import
 setup:

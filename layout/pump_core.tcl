@@ -1,0 +1,520 @@
+# Pump core layout
+
+set out [lindex $argv end]
+units microns
+load pump_core
+set grid 0.005
+
+# Devices of one half, from the VOUT spine outward
+# Nets: X stands for X_A in half A and X_B in half B, X~ for the other half's net.
+set half {
+    {feed TOP m6}
+    {feed BOT m5}
+    {mos po sg13_hv_pmos 80 0.45 16 {VOUT GP TOP VMAX}}
+    {mos nc sg13_hv_nmos 32 0.45 8 {TOP GN VDD VSS}}
+    {mim cb 25.8 {GN K}}
+    {mos nr sg13_hv_nmos 1 0.45 1 {GN GN~ VDD VSS}}
+    {mos kd4 sg13_hv_pmos 8 0.45 2 {K KD VMAX VMAX}}
+    {mos kd3 sg13_hv_nmos 4 0.45 1 {K KD VSS VSS}}
+    {mos kd2 sg13_hv_pmos 4 0.45 1 {KD LSK VMAX VMAX}}
+    {mos kd1 sg13_hv_nmos 2 0.45 1 {KD LSK VSS VSS}}
+    {mos lk4 sg13_hv_pmos 0.5 0.45 1 {LSK LSKN VMAX VMAX}}
+    {mos lk3 sg13_hv_pmos 0.5 0.45 1 {LSKN LSK VMAX VMAX}}
+    {mos lk2 sg13_hv_nmos 3 0.45 1 {LSK KONB VSS VSS}}
+    {mos lk1 sg13_hv_nmos 3 0.45 1 {LSKN KON VSS VSS}}
+    {mos gd4 sg13_hv_pmos 16 0.45 4 {GP GPD VMAX VMAX}}
+    {mos gd3 sg13_hv_nmos 8 0.45 2 {GP GPD VSS VSS}}
+    {mos gd2 sg13_hv_pmos 6 0.45 1 {GPD LSGN VMAX VMAX}}
+    {mos gd1 sg13_hv_nmos 3 0.45 1 {GPD LSGN VSS VSS}}
+    {mos lg4 sg13_hv_pmos 0.5 0.45 1 {LSG LSGN VMAX VMAX}}
+    {mos lg3 sg13_hv_pmos 0.5 0.45 1 {LSGN LSG VMAX VMAX}}
+    {mos lg2 sg13_hv_nmos 3 0.45 1 {LSG GPONB VSS VSS}}
+    {mos lg1 sg13_hv_nmos 3 0.45 1 {LSGN GPON VSS VSS}}
+    {mos sg2 sg13_hv_pmos 4 0.45 1 {SGP GP VDD VDD}}
+    {mos sg1 sg13_hv_nmos 1 0.45 1 {SGP GP VSS VSS}}
+    {mos sk2 sg13_hv_pmos 4 0.45 1 {SK K VDD VDD}}
+    {mos sk1 sg13_hv_nmos 3 0.45 1 {SK K VSS VSS}}
+    {mos ki2 sg13_lv_pmos 1 0.13 1 {KONB KON VDD VDD}}
+    {mos ki1 sg13_lv_nmos 0.5 0.13 1 {KONB KON VSS VSS}}
+    {mos ko4 sg13_lv_pmos 2 0.13 1 {KON BOT KO1 VDD}}
+    {mos ko3 sg13_lv_pmos 2 0.13 1 {KO1 PH VDD VDD}}
+    {mos ko2 sg13_lv_nmos 0.5 0.13 1 {KON BOT VSS VSS}}
+    {mos ko1 sg13_lv_nmos 0.5 0.13 1 {KON PH VSS VSS}}
+    {mos gi2 sg13_lv_pmos 1 0.13 1 {GPONB GPON VDD VDD}}
+    {mos gi1 sg13_lv_nmos 0.5 0.13 1 {GPONB GPON VSS VSS}}
+    {mos go4 sg13_lv_pmos 2 0.13 1 {GPON BSN GO1 VDD}}
+    {mos go3 sg13_lv_pmos 2 0.13 1 {GO1 PHB VDD VDD}}
+    {mos go2 sg13_lv_nmos 0.5 0.13 1 {GPON BSN VSS VSS}}
+    {mos go1 sg13_lv_nmos 0.5 0.13 1 {GPON PHB VSS VSS}}
+    {mos bsp sg13_lv_pmos 1 0.13 1 {BSN BOT VDD VDD}}
+    {mos bsn sg13_lv_nmos 0.5 0.13 1 {BSN BOT VSS VSS}}
+    {mos b3p sg13_lv_pmos 112 0.25 28 {BOT B2 VDD VDD}}
+    {mos b3n sg13_lv_nmos 28 0.13 8 {BOT B2 VSS VSS}}
+    {mos b2p sg13_lv_pmos 16 0.13 4 {B2 B1 VDD VDD}}
+    {mos b2n sg13_lv_nmos 6 0.13 2 {B2 B1 VSS VSS}}
+    {mos b1p sg13_lv_pmos 3 0.13 1 {B1 BOTN VDD VDD}}
+    {mos b1n sg13_lv_nmos 1.2 0.13 1 {B1 BOTN VSS VSS}}
+    {mos ao12 sg13_lv_pmos 3 0.13 1 {BOTN SGP AP2 VDD}}
+    {mos ao11 sg13_lv_pmos 3 0.13 1 {BOTN SK AP2 VDD}}
+    {mos ao10 sg13_lv_pmos 3 0.13 1 {AP2 SGP AP1 VDD}}
+    {mos ao9 sg13_lv_pmos 3 0.13 1 {AP2 PHB AP1 VDD}}
+    {mos ao8 sg13_lv_pmos 3 0.13 1 {AP1 SK VDD VDD}}
+    {mos ao7 sg13_lv_pmos 3 0.13 1 {AP1 PH VDD VDD}}
+    {mos ao6 sg13_lv_nmos 1 0.13 1 {AN3 SGP VSS VSS}}
+    {mos ao5 sg13_lv_nmos 1 0.13 1 {BOTN SK AN3 VSS}}
+    {mos ao4 sg13_lv_nmos 1 0.13 1 {AN2 SGP VSS VSS}}
+    {mos ao3 sg13_lv_nmos 1 0.13 1 {BOTN PHB AN2 VSS}}
+    {mos ao2 sg13_lv_nmos 1 0.13 1 {AN1 SK VSS VSS}}
+    {mos ao1 sg13_lv_nmos 1 0.13 1 {BOTN PH AN1 VSS}}
+    {mos php sg13_lv_pmos 1 0.13 1 {PHB PH VDD VDD}}
+    {mos phn sg13_lv_nmos 0.5 0.13 1 {PHB PH VSS VSS}}
+}
+
+# Devices shared by both halves, beyond half B
+set common {
+    {mos m2 sg13_hv_pmos 12 0.45 2 {VMAX VMOFF VOUT VMAX}}
+    {mos m1 sg13_hv_pmos 4 0.45 1 {VMAX VOUT VDD VMAX}}
+    {mim cm 36.5 {VMAX VSS}}
+    {mos lv4 sg13_hv_pmos 0.5 0.45 1 {VMOFF VMOFFN VMAX VMAX}}
+    {mos lv3 sg13_hv_pmos 0.5 0.45 1 {VMOFFN VMOFF VMAX VMAX}}
+    {mos lv2 sg13_hv_nmos 2 0.45 1 {VMOFF PDIB VSS VSS}}
+    {mos lv1 sg13_hv_nmos 2 0.45 1 {VMOFFN PDI VSS VSS}}
+    {mos pd6 sg13_lv_pmos 1 0.13 1 {PDIB PDI VDD VDD}}
+    {mos pd5 sg13_lv_nmos 0.5 0.13 1 {PDIB PDI VSS VSS}}
+    {mos pd4 sg13_lv_pmos 1 0.13 1 {PDI PH_B PD1 VDD}}
+    {mos pd3 sg13_lv_pmos 1 0.13 1 {PD1 PH_A VDD VDD}}
+    {mos pd2 sg13_lv_nmos 0.5 0.13 1 {PDI PH_B VSS VSS}}
+    {mos pd1 sg13_lv_nmos 0.5 0.13 1 {PDI PH_A VSS VSS}}
+}
+
+# Floorplan
+set supplies {VDD VSS VMAX VOUT}
+set wide {VSS VDD VMAX VOUT TOP BOT}
+set spine_width 4.0
+set element_gap 2.0
+set unit_width 48.3
+set unit_pitch 52.5
+set array_gap 8.0
+
+# Geometry helpers
+proc snap {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set top [snap [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+# Paint in the frame of the element being drawn
+proc local {layer x1 y1 x2 y2} {
+    global origin_x origin_y mirror
+    rect $layer [expr {$origin_x + $mirror * $x1}] [expr {$origin_y + $y1}] \
+        [expr {$origin_x + $mirror * $x2}] [expr {$origin_y + $y2}]
+}
+
+proc local_via {layer x y width height} {
+    local $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Record a riser start, in global coordinates
+proc pin {net x y} {
+    global origin_x origin_y mirror pins
+    lappend pins [list $net [expr {$origin_x + $mirror * $x}] [expr {$origin_y + $y}]]
+}
+
+proc place {cell} {
+    global origin_x origin_y mirror
+    set x [snap $origin_x]
+    set y [snap $origin_y]
+    if {$mirror < 0} {
+        getcell $cell child 0 0 parent ${x}um ${y}um h
+    } else {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    }
+}
+
+# Kit generator cells, one for each parameter set
+proc generated {device args} {
+    global generated_cells
+    set key [list $device {*}$args]
+    if {![info exists generated_cells($key)]} {
+        set generated_cells($key) [magic::gencell_makecell sg13g2::$device {*}$args]
+    }
+    return $generated_cells($key)
+}
+
+proc cell_box {cell} {
+    global cell_boxes
+    if {![info exists cell_boxes($cell)]} {
+        set use [getcell $cell child 0 0 parent 0um 0um]
+        select cell $use
+        set cell_boxes($cell) [box values]
+        delete
+    }
+    return $cell_boxes($cell)
+}
+
+# Transistor with its ring of substrate or well ties
+# Drains and sources are strapped on Metal3 below the device, the gate on Metal3 above it;
+# every terminal leaves on a Metal4 riser toward the channel below.
+proc mos_geometry {device w l nf} {
+    set finger [expr {double($w) / $nf}]
+    set pitch [expr {$l + 0.38}]
+    set cell [generated $device w $finger l $l nf $nf guard 1 conn_gates 1 \
+        topc 1 botc 0 doports 0]
+    set ring_x [expr {$nf * $pitch / 2.0 + 0.51}]
+    set ring_y [expr {$finger / 2.0 + 0.59}]
+    set drain_y [expr {-$ring_y - 0.6}]
+    set source_y [expr {$drain_y - 0.6}]
+    lassign [cell_box $cell] left bottom right top
+    set tie_x [expr {-$ring_x - 0.4}]
+    set gate_x [expr {$nf * $pitch / 2.0}]
+    if {$nf == 1} {set gate_x [expr {$gate_x + 0.51}]}
+    set left [expr {min($left, $tie_x - 0.3)}]
+    set right [expr {max($right, $gate_x + 0.3)}]
+    set low [expr {min($bottom, $source_y - 0.3)}]
+    if {$device eq "sg13_hv_pmos"} {
+        set left [expr {$left - 2.0}]
+        set low [expr {$low - 2.0}]
+    }
+    return [dict create cell $cell finger $finger pitch $pitch ring_x $ring_x ring_y $ring_y \
+        drain_y $drain_y source_y $source_y tie_x $tie_x gate_x $gate_x \
+        left $left right [expr {$right + ($device eq "sg13_hv_pmos" ? 2.0 : 0.0)}] \
+        low $low box [list $left $bottom $right $top] well [cell_box $cell]]
+}
+
+proc mos {name device w l nf nets} {
+    set shape [mos_geometry $device $w $l $nf]
+    dict with shape {}
+    lassign $nets drain gate source bulk
+    place $cell
+
+    # strap drains and sources
+    for {set column 0} {$column <= $nf} {incr column} {
+        set x [expr {($column - $nf / 2.0) * $pitch}]
+        set y [expr {$column % 2 ? $source_y : $drain_y}]
+        local m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] 0
+        local_via via2 $x $y 0.2 0.3
+    }
+    foreach {first y net} [list 0 $drain_y $drain 1 $source_y $source] {
+        set last [expr {$nf - ($nf - $first) % 2}]
+        set x1 [expr {($first - $nf / 2.0) * $pitch}]
+        set x2 [expr {($last - $nf / 2.0) * $pitch}]
+        set end [expr {$x1 == $x2 ? 0.25 : 0.15}]
+        local m3 [expr {$x1 - $end}] [expr {$y - 0.15}] [expr {$x2 + $end}] [expr {$y + 0.15}]
+        local_via via3 $x1 $y 0.2 0.3
+        pin $net $x1 $y
+    }
+
+    # take the gate over to its riser
+    set gate_y [expr {$finger / 2.0 + 0.22}]
+    set first_gate [expr {(0.5 - $nf / 2.0) * $pitch}]
+    local m2 [expr {$first_gate - 0.1}] [expr {$gate_y - 0.145}] [expr {$first_gate + 0.1}] [expr {$gate_y + 0.5}]
+    local_via via2 $first_gate $gate_y 0.2 0.3
+    local m3 [expr {$first_gate - 0.1}] [expr {$gate_y - 0.15}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.15}]
+    local_via via3 $gate_x $gate_y 0.2 0.3
+    pin $gate $gate_x $gate_y
+
+    # tie the ring
+    local m1 [expr {$tie_x - 0.15}] [expr {-$ring_y - 0.15}] [expr {-$ring_x + 0.08}] [expr {-$ring_y + 0.15}]
+    foreach via {via1 via2 via3} {local_via $via $tie_x -$ring_y 0.3 0.3}
+    pin $bulk $tie_x -$ring_y
+
+    if {$device eq "sg13_hv_pmos"} {
+        lassign $well well_left well_bottom well_right well_top
+        guard_ring [expr {$well_left - 1.0}] [expr {$well_bottom - 1.0}] \
+            [expr {$well_right + 1.0}] [expr {$well_top + 1.0}]
+    }
+}
+
+# Substrate ring around a thick-oxide well, tied to VSS
+proc guard_ring {left bottom right top} {
+    foreach side [list [list $left $bottom $right [expr {$bottom + 0.3}]] \
+                      [list $left [expr {$top - 0.3}] $right $top] \
+                      [list $left $bottom [expr {$left + 0.3}] $top] \
+                      [list [expr {$right - 0.3}] $bottom $right $top]] {
+        local psc {*}$side
+    }
+    set x [expr {$left - 0.45}]
+    set y [expr {$bottom + 0.15}]
+    local m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$left + 0.3}] [expr {$y + 0.15}]
+    foreach via {via1 via2 via3} {local_via $via $x $y 0.3 0.3}
+    pin VSS $x $y
+}
+
+# MIM unit; the top plate leaves on TopMetal1 through TopVia1, the bottom plate on a Metal5 tab
+proc mim_geometry {width} {
+    set cell [generated cap_cmim w $width l $width]
+    set plate [expr {$width / 2.0 + 0.6}]
+    set pad_y [expr {-$plate - 2.0}]
+    return [dict create cell $cell plate $plate pad_y $pad_y \
+        left -$plate right $plate low [expr {$pad_y - 0.9}]]
+}
+
+proc mim {name width nets} {
+    set shape [mim_geometry $width]
+    dict with shape {}
+    lassign $nets top_net bottom_net
+    place $cell
+
+    set x [expr {-$width / 4.0}]
+    local m5 [expr {$x - 0.5}] [expr {-$plate - 1.2}] [expr {$x + 0.5}] -$plate
+    local_via via4 $x [expr {-$plate - 0.8}] 0.3 0.3
+    pin $bottom_net $x [expr {-$plate - 0.8}]
+
+    set x [expr {$width / 4.0}]
+    local m6 [expr {$x - 0.9}] $pad_y [expr {$x + 0.9}] [expr {-$width / 2.0 + 0.2}]
+    local_via via5 $x $pad_y 1.8 1.8
+    local_via via4 $x $pad_y 0.3 0.3
+    pin $top_net $x $pad_y
+}
+
+# Feed through the channel to the capacitor array
+proc feed_geometry {} {
+    return [dict create left -3.0 right 3.0 low 0.0]
+}
+
+proc feed {net layer} {
+    global origin_x feeds
+    lappend feeds [list $net $layer $origin_x]
+}
+
+# Net names of an element in one half
+proc half_nets {nets side} {
+    global supplies
+    set other [expr {$side eq "A" ? "B" : "A"}]
+    set named {}
+    foreach net $nets {
+        if {$net in $supplies || [string match PH_? $net]} {
+            lappend named $net
+        } elseif {[string index $net end] eq "~"} {
+            lappend named [string range $net 0 end-1]_$other
+        } else {
+            lappend named ${net}_$side
+        }
+    }
+    return $named
+}
+
+proc extent {element} {
+    switch [lindex $element 0] {
+        mos {return [mos_geometry {*}[lrange $element 2 5]]}
+        mim {return [mim_geometry [lindex $element 2]]}
+        feed {return [feed_geometry]}
+    }
+}
+
+proc draw {element side} {
+    set kind [lindex $element 0]
+    switch $kind {
+        mos {
+            lassign $element kind name device w l nf nets
+            mos $name $device $w $l $nf [half_nets $nets $side]
+        }
+        mim {
+            lassign $element kind name width nets
+            mim $name $width [half_nets $nets $side]
+        }
+        feed {
+            lassign $element kind net layer
+            feed [half_nets $net $side] $layer
+        }
+    }
+}
+
+# Place a list of elements outward from a cursor; side A is mirrored to the left
+proc row {elements side start} {
+    global origin_x origin_y mirror element_gap
+    set cursor $start
+    foreach element $elements {
+        set shape [extent $element]
+        set mirror [expr {$side eq "A" ? -1 : 1}]
+        set origin_x [expr {$mirror * ($cursor - [dict get $shape left])}]
+        set origin_y [expr {-[dict get $shape low]}]
+        draw $element $side
+        set cursor [expr {$cursor + [dict get $shape right] - [dict get $shape left] + $element_gap}]
+    }
+    return $cursor
+}
+
+# Channel slots: supplies and the plates are wide, every other net has one slot,
+# shared by the two halves when it stays inside each half
+proc slot_key {net} {
+    global crossing
+    if {[regexp {^(.*)_[AB]$} $net all base] && ![info exists crossing($base)]} {
+        return $base
+    }
+    return $net
+}
+
+foreach element [concat $half $common] {
+    foreach net [lindex $element end] {
+        if {[string index $net end] eq "~"} {set crossing([string range $net 0 end-1]) 1}
+    }
+}
+foreach element $common {
+    foreach net [lindex $element end] {
+        if {[regexp {^(.*)_[AB]$} $net all base]} {set crossing($base) 1}
+    }
+}
+
+set keys $wide
+foreach element [concat $half $common] {
+    foreach side {A B} {
+        foreach net [half_nets [lindex $element end] $side] {
+            set key [slot_key $net]
+            if {$key ni $keys} {lappend keys $key}
+        }
+    }
+}
+set cursor -2.0
+foreach key $keys {
+    set width [expr {$key in $wide ? 1.6 : 0.3}]
+    set track_y($key) [expr {$cursor - $width / 2.0}]
+    set track_width($key) $width
+    set cursor [expr {$cursor - $width - 0.45}]
+}
+set channel_bottom $cursor
+
+# Capacitor array, columns interleaved A B A B, two units high
+set array_top [expr {$channel_bottom - 20.0}]
+set unit_half [expr {$unit_width / 2.0 + 0.6}]
+set upper_y [expr {$array_top - $unit_half}]
+set lower_y [expr {$upper_y - $unit_pitch}]
+set array_bottom [expr {$lower_y - $unit_half}]
+set bus_y(BOT_A) [expr {$array_top + 3.0}]
+set bus_y(BOT_B) [expr {$array_top + 6.0}]
+set bus_y(TOP_A) [expr {$array_top + 10.5}]
+set bus_y(TOP_B) [expr {$array_top + 15.0}]
+set unit [generated cap_cmim w $unit_width l $unit_width]
+set columns {}
+set origin_y 0
+set mirror 1
+for {set column 0} {$column < 4} {incr column} {
+    set side [lindex {A B A B} $column]
+    set x [expr {($column - 1.5) * $unit_pitch + ($column < 2 ? -1 : 1) * ($array_gap - 3.0) / 2.0}]
+    lappend columns [list $side $x]
+    foreach y [list $upper_y $lower_y] {
+        set origin_x $x
+        set origin_y $y
+        place $unit
+    }
+    set origin_x 0
+    set origin_y 0
+
+    # bridge the two units of the column
+    set inner [expr {$unit_width / 2.0 - 0.2}]
+    rect m6 [expr {$x + 10.5}] [expr {$lower_y + $inner}] [expr {$x + 13.5}] [expr {$upper_y - $inner}]
+    rect m5 [expr {$x - 13.5}] [expr {$lower_y + $unit_half}] [expr {$x - 10.5}] [expr {$upper_y - $unit_half}]
+
+    # stubs up to the plate buses
+    rect m6 [expr {$x + 10.5}] [expr {$upper_y + $inner}] [expr {$x + 13.5}] [expr {$bus_y(TOP_$side) + 1.5}]
+    rect via6 [expr {$x + 11.0}] [expr {$bus_y(TOP_$side) - 1.0}] [expr {$x + 13.0}] [expr {$bus_y(TOP_$side) + 1.0}]
+    rect m5 [expr {$x - 13.5}] $array_top [expr {$x - 10.5}] [expr {$bus_y(BOT_$side) + 1.0}]
+    rect via4 [expr {$x - 13.3}] [expr {$bus_y(BOT_$side) - 0.8}] [expr {$x - 10.7}] [expr {$bus_y(BOT_$side) + 0.8}]
+}
+foreach side {A B} {
+    set xs {}
+    foreach column $columns {
+        if {[lindex $column 0] eq $side} {lappend xs [lindex $column 1]}
+    }
+    set x1 [expr {[lindex $xs 0] - 14.0}]
+    set x2 [expr {[lindex $xs end] + 14.0}]
+    rect m4 $x1 [expr {$bus_y(BOT_$side) - 1.0}] $x2 [expr {$bus_y(BOT_$side) + 1.0}]
+    rect m7 $x1 [expr {$bus_y(TOP_$side) - 1.5}] $x2 [expr {$bus_y(TOP_$side) + 1.5}]
+}
+
+# Halves mirrored about the spine, shared devices beyond half B
+set pins {}
+set feeds {}
+set start [expr {$spine_width / 2.0 + 2.5}]
+row $half A $start
+set end [row $half B $start]
+row $common B $end
+
+# VOUT spine from the channel down past the array
+set spine [expr {$spine_width / 2.0}]
+rect m6 -$spine $array_bottom $spine [expr {$track_y(VOUT) + 1.0}]
+lappend feeds [list VOUT spine 0]
+
+# Tracks
+foreach item $pins {
+    lassign $item net x
+    set key [slot_key $net]
+    lappend span($key,$net) $x
+}
+foreach item $feeds {
+    lassign $item net layer x
+    lappend span([slot_key $net],$net) $x
+}
+foreach name [array names span] {
+    lassign [split $name ,] key net
+    set xs [lsort -real $span($name)]
+    set half_width [expr {$track_width($key) / 2.0}]
+    rect m3 [expr {[lindex $xs 0] - 1.0}] [expr {$track_y($key) - $half_width}] \
+        [expr {[lindex $xs end] + 1.0}] [expr {$track_y($key) + $half_width}]
+    set track_left($net) [expr {[lindex $xs 0] - 1.0}]
+}
+
+# Risers from every terminal down to its track
+foreach item $pins {
+    lassign $item net x y
+    set track [expr {$track_y([slot_key $net])}]
+    rect m4 [expr {$x - 0.1}] [expr {$track - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via3 [expr {$x - 0.1}] [expr {$track - 0.15}] [expr {$x + 0.1}] [expr {$track + 0.15}]
+}
+
+# Feeds down to the plate buses and the spine
+foreach item $feeds {
+    lassign $item net layer x
+    set y $track_y([slot_key $net])
+    rect via3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    switch $layer {
+        m6 - spine {
+            rect via5 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+            if {$layer eq "m6"} {
+                rect m6 [expr {$x - 1.5}] [expr {$bus_y($net) - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.0}]
+                rect via6 [expr {$x - 1.0}] [expr {$bus_y($net) - 1.0}] [expr {$x + 1.0}] [expr {$bus_y($net) + 1.0}]
+            }
+        }
+        m5 {
+            rect m5 [expr {$x - 1.5}] [expr {$bus_y($net) - 1.0}] [expr {$x + 1.5}] [expr {$y + 0.8}]
+            rect via4 [expr {$x - 1.3}] [expr {$bus_y($net) - 0.8}] [expr {$x + 1.3}] [expr {$bus_y($net) + 0.8}]
+        }
+    }
+}
+
+# Ports on their tracks, the output on the spine
+set index 0
+foreach port {VDD VSS VOUT PH_A PH_B} {
+    incr index
+    if {$port eq "VOUT"} {
+        set x 0.0
+        set y [expr {$array_bottom + 1.0}]
+        set layer m6
+    } else {
+        set x [expr {$track_left($port) + 0.5}]
+        set y $track_y([slot_key $port])
+        set layer m3
+    }
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $port c $layer
+    port make $index
+}
+
+# Write the views
+select top cell
+puts "pump_core: [llength $pins] terminals, [llength $keys] channel slots, box [box values]"
+file mkdir $out
+cd $out
+writeall force
+gds write pump_core.gds
+quit -noprompt
