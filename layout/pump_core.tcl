@@ -168,7 +168,7 @@ proc mos_geometry {device w l nf} {
     set finger [expr {double($w) / $nf}]
     set pitch [expr {$l + 0.38}]
     set cell [generated $device w $finger l $l nf $nf guard 1 conn_gates 1 \
-        topc 1 botc 0 doports 0]
+        viasrc 0 viadrn 0 viagate 0 doports 0]
     set ring_x [expr {$nf * $pitch / 2.0 + 0.51}]
     set ring_y [expr {$finger / 2.0 + 0.59}]
     set drain_y [expr {-$ring_y - 0.6}]
@@ -196,11 +196,21 @@ proc mos {name device w l nf nets} {
     lassign $nets drain gate source bulk
     place $cell
 
-    # strap drains and sources
+    # strap drains and sources, keeping Metal2 clear of the gate contacts
+    if {$finger < 1.0} {
+        set via_bottom -0.15
+        set via_top 0.15
+        set metal_top 0.15
+    } else {
+        set via_bottom [expr {-$finger / 2.0 + 0.14}]
+        set via_top [expr {$finger / 2.0 - 0.35}]
+        set metal_top [expr {$via_top + 0.05}]
+    }
     for {set column 0} {$column <= $nf} {incr column} {
         set x [expr {($column - $nf / 2.0) * $pitch}]
         set y [expr {$column % 2 ? $source_y : $drain_y}]
-        local m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] 0
+        local via1 [expr {$x - 0.1}] $via_bottom [expr {$x + 0.1}] $via_top
+        local m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $metal_top
         local_via via2 $x $y 0.2 0.3
     }
     foreach {first y net} [list 0 $drain_y $drain 1 $source_y $source] {
@@ -216,15 +226,23 @@ proc mos {name device w l nf nets} {
     # take the gate over to its riser
     set gate_y [expr {$finger / 2.0 + 0.22}]
     set first_gate [expr {(0.5 - $nf / 2.0) * $pitch}]
-    local m2 [expr {$first_gate - 0.1}] [expr {$gate_y - 0.145}] [expr {$first_gate + 0.1}] [expr {$gate_y + 0.5}]
-    local_via via2 $first_gate $gate_y 0.2 0.3
-    local m3 [expr {$first_gate - 0.1}] [expr {$gate_y - 0.15}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.15}]
-    local_via via3 $gate_x $gate_y 0.2 0.3
-    pin $gate $gate_x $gate_y
+    local_via via1 $first_gate $gate_y 0.3 0.21
+    local m2 [expr {$first_gate - 0.1}] [expr {$gate_y - 0.105}] [expr {$first_gate + 0.1}] [expr {$gate_y + 0.6}]
+    set jog_y [expr {$gate_y + 0.3}]
+    local_via via2 $first_gate $jog_y 0.2 0.3
+    local m3 [expr {$first_gate - 0.1}] [expr {$jog_y - 0.15}] [expr {$gate_x + 0.1}] [expr {$jog_y + 0.15}]
+    local_via via3 $gate_x $jog_y 0.2 0.3
+    pin $gate $gate_x $jog_y
+
+    # widen the lower gate contact to the Metal1 minimum area
+    local m1 [expr {$first_gate - 0.2}] [expr {-$gate_y - 0.105}] [expr {$first_gate + 0.2}] [expr {-$gate_y + 0.105}]
 
     # tie the ring
     local m1 [expr {$tie_x - 0.15}] [expr {-$ring_y - 0.15}] [expr {-$ring_x + 0.08}] [expr {-$ring_y + 0.15}]
     foreach via {via1 via2 via3} {local_via $via $tie_x -$ring_y 0.3 0.3}
+    foreach layer {m2 m3} {
+        local $layer [expr {$tie_x - 0.45}] [expr {-$ring_y - 0.15}] [expr {$tie_x + 0.15}] [expr {-$ring_y + 0.15}]
+    }
     pin $bulk $tie_x -$ring_y
 
     if {$device eq "sg13_hv_pmos"} {
@@ -246,6 +264,9 @@ proc guard_ring {left bottom right top} {
     set y [expr {$bottom + 0.15}]
     local m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$left + 0.3}] [expr {$y + 0.15}]
     foreach via {via1 via2 via3} {local_via $via $x $y 0.3 0.3}
+    foreach layer {m2 m3} {
+        local $layer [expr {$x - 0.45}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
     pin VSS $x $y
 }
 
@@ -253,7 +274,7 @@ proc guard_ring {left bottom right top} {
 proc mim_geometry {width} {
     set cell [generated cap_cmim w $width l $width]
     set plate [expr {$width / 2.0 + 0.6}]
-    set pad_y [expr {-$plate - 2.0}]
+    set pad_y [expr {-$plate - 3.0}]
     return [dict create cell $cell plate $plate pad_y $pad_y \
         left -$plate right $plate low [expr {$pad_y - 0.9}]]
 }
@@ -271,6 +292,7 @@ proc mim {name width nets} {
 
     set x [expr {$width / 4.0}]
     local m6 [expr {$x - 0.9}] $pad_y [expr {$x + 0.9}] [expr {-$width / 2.0 + 0.2}]
+    local_via m6 $x $pad_y 2.8 2.8
     local_via via5 $x $pad_y 1.8 1.8
     local_via via4 $x $pad_y 0.3 0.3
     pin $top_net $x $pad_y
@@ -392,7 +414,7 @@ set array_bottom [expr {$lower_y - $unit_half}]
 set bus_y(BOT_A) [expr {$array_top + 3.0}]
 set bus_y(BOT_B) [expr {$array_top + 6.0}]
 set bus_y(TOP_A) [expr {$array_top + 10.5}]
-set bus_y(TOP_B) [expr {$array_top + 15.0}]
+set bus_y(TOP_B) [expr {$array_top + 16.5}]
 set unit [generated cap_cmim w $unit_width l $unit_width]
 set columns {}
 set origin_y 0
@@ -441,7 +463,7 @@ row $common B $end
 
 # VOUT spine from the channel down past the array
 set spine [expr {$spine_width / 2.0}]
-rect m6 -$spine $array_bottom $spine [expr {$track_y(VOUT) + 1.0}]
+rect m6 -$spine $array_bottom $spine [expr {$track_y(VOUT) + 1.5}]
 lappend feeds [list VOUT spine 0]
 
 # Tracks
@@ -481,7 +503,7 @@ foreach item $feeds {
         m6 - spine {
             rect via5 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
             if {$layer eq "m6"} {
-                rect m6 [expr {$x - 1.5}] [expr {$bus_y($net) - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.0}]
+                rect m6 [expr {$x - 1.5}] [expr {$bus_y($net) - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
                 rect via6 [expr {$x - 1.0}] [expr {$bus_y($net) - 1.0}] [expr {$x + 1.0}] [expr {$bus_y($net) + 1.0}]
             }
         }
