@@ -14,7 +14,6 @@ XMlv4 VMOFF VMOFFN VMAX VMAX sg13_hv_pmos w=0.5u l=0.45u ng=1
 XMm1 VMAX VOUT VDD VMAX sg13_hv_pmos w=4u l=0.45u ng=1 ; holds VMAX at VDD while VOUT is low
 XMm2 VMAX VMOFF VOUT VMAX sg13_hv_pmos w=12u l=0.45u ng=2 ; refills the gate drivers from VOUT
 XCm VMAX VSS cap_cmim w=36.5u l=36.5u ; 2 pF, local supply for the gate drivers
-Cvmax VMAX VSS 50f ; estimate: VMAX wiring
 * half A
 * phase inverse
 XMphn_A PHB_A PH_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -92,8 +91,6 @@ XC1a_A TOP_A BOT_A cap_cmim w=48.3u l=48.3u ; 3.5 pF unit, top plate on the swit
 XC1b_A TOP_A BOT_A cap_cmim w=48.3u l=48.3u
 XC1c_A TOP_A BOT_A cap_cmim w=48.3u l=48.3u
 XC1d_A TOP_A BOT_A cap_cmim w=48.3u l=48.3u
-Ctop_A TOP_A VSS 100f ; estimate: top-plate wiring
-Cbot_A BOT_A VSS 150f ; estimate: Metal5 bottom plate to substrate
 * half B
 * phase inverse
 XMphn_B PHB_B PH_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -171,6 +168,4 @@ XC1a_B TOP_B BOT_B cap_cmim w=48.3u l=48.3u ; 3.5 pF unit, top plate on the swit
 XC1b_B TOP_B BOT_B cap_cmim w=48.3u l=48.3u
 XC1c_B TOP_B BOT_B cap_cmim w=48.3u l=48.3u
 XC1d_B TOP_B BOT_B cap_cmim w=48.3u l=48.3u
-Ctop_B TOP_B VSS 100f ; estimate: top-plate wiring
-Cbot_B BOT_B VSS 150f ; estimate: Metal5 bottom plate to substrate
 .ends
