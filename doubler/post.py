@@ -14,8 +14,8 @@ from doubler.measure import MeasureError
 VOUT_TARGET = 1.8
 VOUT_TOLERANCE = 0.054
 PUMP_START = 60e-9
-PMOS_A = "i(@n.xdut.xmpo_a.nsg13_hv_pmos[ids])"
-PMOS_B = "i(@n.xdut.xmpo_b.nsg13_hv_pmos[ids])"
+PMOS_A = "i(@n.xrep_a.nsg13_hv_pmos[ids])"
+PMOS_B = "i(@n.xrep_b.nsg13_hv_pmos[ids])"
 
 
 def need(vectors, *names):

@@ -12,8 +12,8 @@ from conftest import figures, pulses, toggles, write_raw
 from doubler import post
 
 ROOT = Path(__file__).parent.parent
-PMOS_A = "i(@n.xdut.xmpo_a.nsg13_hv_pmos[ids])"
-PMOS_B = "i(@n.xdut.xmpo_b.nsg13_hv_pmos[ids])"
+PMOS_A = "i(@n.xrep_a.nsg13_hv_pmos[ids])"
+PMOS_B = "i(@n.xrep_b.nsg13_hv_pmos[ids])"
 
 
 def run(bench, folder, capsys):
