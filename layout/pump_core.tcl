@@ -10,10 +10,9 @@ set grid 0.005
 set half {
     {feed TOP m6}
     {feed BOT m5}
-    {mos po sg13_hv_pmos 80 0.45 16 {VOUT GP TOP VMAX}}
     {mos nc sg13_hv_nmos 32 0.45 8 {TOP GN VDD VSS}}
-    {mim cb 25.8 {GN K}}
     {mos nr sg13_hv_nmos 1 0.45 1 {GN GN~ VDD VSS}}
+    {mim cb 25.8 {GN K}}
     {mos kd4 sg13_hv_pmos 8 0.45 2 {K KD VMAX VMAX}}
     {mos kd3 sg13_hv_nmos 4 0.45 1 {K KD VSS VSS}}
     {mos kd2 sg13_hv_pmos 4 0.45 1 {KD LSK VMAX VMAX}}
@@ -22,52 +21,53 @@ set half {
     {mos lk3 sg13_hv_pmos 0.5 0.45 1 {LSKN LSK VMAX VMAX}}
     {mos lk2 sg13_hv_nmos 3 0.45 1 {LSK KONB VSS VSS}}
     {mos lk1 sg13_hv_nmos 3 0.45 1 {LSKN KON VSS VSS}}
-    {mos gd4 sg13_hv_pmos 16 0.45 4 {GP GPD VMAX VMAX}}
-    {mos gd3 sg13_hv_nmos 8 0.45 2 {GP GPD VSS VSS}}
-    {mos gd2 sg13_hv_pmos 6 0.45 1 {GPD LSGN VMAX VMAX}}
-    {mos gd1 sg13_hv_nmos 3 0.45 1 {GPD LSGN VSS VSS}}
-    {mos lg4 sg13_hv_pmos 0.5 0.45 1 {LSG LSGN VMAX VMAX}}
-    {mos lg3 sg13_hv_pmos 0.5 0.45 1 {LSGN LSG VMAX VMAX}}
-    {mos lg2 sg13_hv_nmos 3 0.45 1 {LSG GPONB VSS VSS}}
-    {mos lg1 sg13_hv_nmos 3 0.45 1 {LSGN GPON VSS VSS}}
-    {mos sg2 sg13_hv_pmos 4 0.45 1 {SGP GP VDD VDD}}
-    {mos sg1 sg13_hv_nmos 1 0.45 1 {SGP GP VSS VSS}}
-    {mos sk2 sg13_hv_pmos 4 0.45 1 {SK K VDD VDD}}
-    {mos sk1 sg13_hv_nmos 3 0.45 1 {SK K VSS VSS}}
     {mos ki2 sg13_lv_pmos 1 0.13 1 {KONB KON VDD VDD}}
     {mos ki1 sg13_lv_nmos 0.5 0.13 1 {KONB KON VSS VSS}}
     {mos ko4 sg13_lv_pmos 2 0.13 1 {KON BOT KO1 VDD}}
     {mos ko3 sg13_lv_pmos 2 0.13 1 {KO1 PH VDD VDD}}
     {mos ko2 sg13_lv_nmos 0.5 0.13 1 {KON BOT VSS VSS}}
     {mos ko1 sg13_lv_nmos 0.5 0.13 1 {KON PH VSS VSS}}
-    {mos gi2 sg13_lv_pmos 1 0.13 1 {GPONB GPON VDD VDD}}
-    {mos gi1 sg13_lv_nmos 0.5 0.13 1 {GPONB GPON VSS VSS}}
-    {mos go4 sg13_lv_pmos 2 0.13 1 {GPON BSN GO1 VDD}}
-    {mos go3 sg13_lv_pmos 2 0.13 1 {GO1 PHB VDD VDD}}
-    {mos go2 sg13_lv_nmos 0.5 0.13 1 {GPON BSN VSS VSS}}
-    {mos go1 sg13_lv_nmos 0.5 0.13 1 {GPON PHB VSS VSS}}
-    {mos bsp sg13_lv_pmos 1 0.13 1 {BSN BOT VDD VDD}}
-    {mos bsn sg13_lv_nmos 0.5 0.13 1 {BSN BOT VSS VSS}}
-    {mos b3p sg13_lv_pmos 112 0.25 28 {BOT B2 VDD VDD}}
-    {mos b3n sg13_lv_nmos 28 0.13 8 {BOT B2 VSS VSS}}
-    {mos b2p sg13_lv_pmos 16 0.13 4 {B2 B1 VDD VDD}}
-    {mos b2n sg13_lv_nmos 6 0.13 2 {B2 B1 VSS VSS}}
-    {mos b1p sg13_lv_pmos 3 0.13 1 {B1 BOTN VDD VDD}}
-    {mos b1n sg13_lv_nmos 1.2 0.13 1 {B1 BOTN VSS VSS}}
-    {mos ao12 sg13_lv_pmos 3 0.13 1 {BOTN SGP AP2 VDD}}
-    {mos ao11 sg13_lv_pmos 3 0.13 1 {BOTN SK AP2 VDD}}
-    {mos ao10 sg13_lv_pmos 3 0.13 1 {AP2 SGP AP1 VDD}}
-    {mos ao9 sg13_lv_pmos 3 0.13 1 {AP2 PHB AP1 VDD}}
-    {mos ao8 sg13_lv_pmos 3 0.13 1 {AP1 SK VDD VDD}}
-    {mos ao7 sg13_lv_pmos 3 0.13 1 {AP1 PH VDD VDD}}
-    {mos ao6 sg13_lv_nmos 1 0.13 1 {AN3 SGP VSS VSS}}
-    {mos ao5 sg13_lv_nmos 1 0.13 1 {BOTN SK AN3 VSS}}
-    {mos ao4 sg13_lv_nmos 1 0.13 1 {AN2 SGP VSS VSS}}
-    {mos ao3 sg13_lv_nmos 1 0.13 1 {BOTN PHB AN2 VSS}}
+    {mos sk2 sg13_hv_pmos 4 0.45 1 {SK K VDD VDD}}
+    {mos sk1 sg13_hv_nmos 3 0.45 1 {SK K VSS VSS}}
     {mos ao2 sg13_lv_nmos 1 0.13 1 {AN1 SK VSS VSS}}
+    {mos ao5 sg13_lv_nmos 1 0.13 1 {BOTN SK AN3 VSS}}
+    {mos ao8 sg13_lv_pmos 3 0.13 1 {AP1 SK VDD VDD}}
+    {mos ao11 sg13_lv_pmos 3 0.13 1 {BOTN SK AP2 VDD}}
     {mos ao1 sg13_lv_nmos 1 0.13 1 {BOTN PH AN1 VSS}}
+    {mos ao7 sg13_lv_pmos 3 0.13 1 {AP1 PH VDD VDD}}
+    {mos ao3 sg13_lv_nmos 1 0.13 1 {BOTN PHB AN2 VSS}}
+    {mos ao9 sg13_lv_pmos 3 0.13 1 {AP2 PHB AP1 VDD}}
+    {mos ao12 sg13_lv_pmos 3 0.13 1 {BOTN SGP AP2 VDD}}
+    {mos ao10 sg13_lv_pmos 3 0.13 1 {AP2 SGP AP1 VDD}}
+    {mos ao6 sg13_lv_nmos 1 0.13 1 {AN3 SGP VSS VSS}}
+    {mos ao4 sg13_lv_nmos 1 0.13 1 {AN2 SGP VSS VSS}}
+    {mos sg1 sg13_hv_nmos 1 0.45 1 {SGP GP VSS VSS}}
+    {mos sg2 sg13_hv_pmos 4 0.45 1 {SGP GP VDD VDD}}
     {mos php sg13_lv_pmos 1 0.13 1 {PHB PH VDD VDD}}
     {mos phn sg13_lv_nmos 0.5 0.13 1 {PHB PH VSS VSS}}
+    {mos b1p sg13_lv_pmos 3 0.13 1 {B1 BOTN VDD VDD}}
+    {mos b1n sg13_lv_nmos 1.2 0.13 1 {B1 BOTN VSS VSS}}
+    {mos b2p sg13_lv_pmos 16 0.13 4 {B2 B1 VDD VDD}}
+    {mos b2n sg13_lv_nmos 6 0.13 2 {B2 B1 VSS VSS}}
+    {mos b3n sg13_lv_nmos 28 0.13 8 {BOT B2 VSS VSS}}
+    {mos b3p sg13_lv_pmos 112 0.25 28 {BOT B2 VDD VDD}}
+    {mos bsp sg13_lv_pmos 1 0.13 1 {BSN BOT VDD VDD}}
+    {mos bsn sg13_lv_nmos 0.5 0.13 1 {BSN BOT VSS VSS}}
+    {mos go1 sg13_lv_nmos 0.5 0.13 1 {GPON PHB VSS VSS}}
+    {mos go2 sg13_lv_nmos 0.5 0.13 1 {GPON BSN VSS VSS}}
+    {mos go3 sg13_lv_pmos 2 0.13 1 {GO1 PHB VDD VDD}}
+    {mos go4 sg13_lv_pmos 2 0.13 1 {GPON BSN GO1 VDD}}
+    {mos gi1 sg13_lv_nmos 0.5 0.13 1 {GPONB GPON VSS VSS}}
+    {mos gi2 sg13_lv_pmos 1 0.13 1 {GPONB GPON VDD VDD}}
+    {mos lg1 sg13_hv_nmos 3 0.45 1 {LSGN GPON VSS VSS}}
+    {mos lg2 sg13_hv_nmos 3 0.45 1 {LSG GPONB VSS VSS}}
+    {mos lg3 sg13_hv_pmos 0.5 0.45 1 {LSGN LSG VMAX VMAX}}
+    {mos lg4 sg13_hv_pmos 0.5 0.45 1 {LSG LSGN VMAX VMAX}}
+    {mos gd1 sg13_hv_nmos 3 0.45 1 {GPD LSGN VSS VSS}}
+    {mos gd2 sg13_hv_pmos 6 0.45 1 {GPD LSGN VMAX VMAX}}
+    {mos gd3 sg13_hv_nmos 8 0.45 2 {GP GPD VSS VSS}}
+    {mos gd4 sg13_hv_pmos 16 0.45 4 {GP GPD VMAX VMAX}}
+    {mos po sg13_hv_pmos 80 0.45 16 {VOUT GP TOP VMAX}}
 }
 
 # Devices shared by both halves, beyond half B
@@ -91,7 +91,8 @@ set common {
 set supplies {VDD VSS VMAX VOUT}
 set wide {VSS VDD VMAX VOUT TOP BOT}
 set spine_width 4.0
-set element_gap 2.0
+set element_gap 1.0
+set channel_depth 32.0
 set unit_width 48.3
 set unit_pitch 52.5
 set array_gap 8.0
@@ -387,26 +388,9 @@ foreach element $common {
     }
 }
 
-set keys $wide
-foreach element [concat $half $common] {
-    foreach side {A B} {
-        foreach net [half_nets [lindex $element end] $side] {
-            set key [slot_key $net]
-            if {$key ni $keys} {lappend keys $key}
-        }
-    }
-}
-set cursor -2.0
-foreach key $keys {
-    set width [expr {$key in $wide ? 1.6 : 0.3}]
-    set track_y($key) [expr {$cursor - $width / 2.0}]
-    set track_width($key) $width
-    set cursor [expr {$cursor - $width - 0.45}]
-}
-set channel_bottom $cursor
 
 # Capacitor array, columns interleaved A B A B, two units high
-set array_top [expr {$channel_bottom - 20.0}]
+set array_top [expr {-$channel_depth - 20.0}]
 set unit_half [expr {$unit_width / 2.0 + 0.6}]
 set upper_y [expr {$array_top - $unit_half}]
 set lower_y [expr {$upper_y - $unit_pitch}]
@@ -462,27 +446,80 @@ set end [row $half B $start]
 row $common B $end
 
 # VOUT spine from the channel down past the array
-set spine [expr {$spine_width / 2.0}]
-rect m6 -$spine $array_bottom $spine [expr {$track_y(VOUT) + 1.5}]
 lappend feeds [list VOUT spine 0]
 
-# Tracks
-foreach item $pins {
-    lassign $item net x
-    set key [slot_key $net]
-    lappend span($key,$net) $x
-}
+# Channel: signal nets packed into slots by their extent, nearest the row first,
+# then the supplies and plates on wide slots
+set reaches $pins
 foreach item $feeds {
     lassign $item net layer x
-    lappend span([slot_key $net],$net) $x
+    lappend reaches [list $net $x]
 }
-foreach name [array names span] {
-    lassign [split $name ,] key net
-    set xs [lsort -real $span($name)]
-    set half_width [expr {$track_width($key) / 2.0}]
-    rect m3 [expr {[lindex $xs 0] - 1.0}] [expr {$track_y($key) - $half_width}] \
-        [expr {[lindex $xs end] + 1.0}] [expr {$track_y($key) + $half_width}]
-    set track_left($net) [expr {[lindex $xs 0] - 1.0}]
+foreach item $reaches {
+    lassign $item net x
+    if {[info exists extent_of($net)]} {
+        lassign $extent_of($net) low high
+        set extent_of($net) [list [expr {min($low, $x - 1.0)}] [expr {max($high, $x + 1.0)}]]
+    } else {
+        set extent_of($net) [list [expr {$x - 1.0}] [expr {$x + 1.0}]]
+    }
+    set key [slot_key $net]
+    if {![info exists nets_of($key)] || $net ni $nets_of($key)} {lappend nets_of($key) $net}
+}
+
+proc overlaps {intervals taken} {
+    foreach interval $intervals {
+        lassign $interval low high
+        foreach other $taken {
+            lassign $other other_low other_high
+            if {$low < $other_high + 1.0 && $other_low < $high + 1.0} {return 1}
+        }
+    }
+    return 0
+}
+
+set signals {}
+foreach key [array names nets_of] {
+    if {$key in $wide} continue
+    set intervals {}
+    foreach net $nets_of($key) {lappend intervals $extent_of($net)}
+    lappend signals [list [lindex [lsort -real -index 0 $intervals] 0 0] $key $intervals]
+}
+set slots {}
+foreach entry [lsort -real -index 0 $signals] {
+    lassign $entry start key intervals
+    set slot 0
+    while {$slot < [llength $slots] && [overlaps $intervals [lindex $slots $slot]]} {incr slot}
+    if {$slot == [llength $slots]} {lappend slots {}}
+    lset slots $slot [concat [lindex $slots $slot] $intervals]
+    set slot_of($key) $slot
+}
+set cursor -2.0
+for {set slot 0} {$slot < [llength $slots]} {incr slot} {
+    set slot_y($slot) [expr {$cursor - 0.15}]
+    set cursor [expr {$cursor - 0.75}]
+}
+foreach key [array names slot_of] {
+    set track_y($key) $slot_y($slot_of($key))
+    set track_width($key) 0.3
+}
+foreach key {TOP BOT VOUT VMAX VDD VSS} {
+    set track_y($key) [expr {$cursor - 0.8}]
+    set track_width($key) 1.6
+    set cursor [expr {$cursor - 2.05}]
+}
+if {$cursor < -$channel_depth} {
+    error "the channel needs [expr {-$cursor}] um, more than its budget of $channel_depth um"
+}
+
+# Tracks
+foreach key [array names nets_of] {
+    foreach net $nets_of($key) {
+        lassign $extent_of($net) low high
+        set half_width [expr {$track_width($key) / 2.0}]
+        rect m3 $low [expr {$track_y($key) - $half_width}] $high [expr {$track_y($key) + $half_width}]
+        set track_left($net) $low
+    }
 }
 
 # Risers from every terminal down to its track
@@ -502,7 +539,10 @@ foreach item $feeds {
     switch $layer {
         m6 - spine {
             rect via5 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
-            if {$layer eq "m6"} {
+            if {$layer eq "spine"} {
+                set spine [expr {$spine_width / 2.0}]
+                rect m6 -$spine $array_bottom $spine [expr {$y + 1.5}]
+            } else {
                 rect m6 [expr {$x - 1.5}] [expr {$bus_y($net) - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
                 rect via6 [expr {$x - 1.0}] [expr {$bus_y($net) - 1.0}] [expr {$x + 1.0}] [expr {$bus_y($net) + 1.0}]
             }
@@ -534,7 +574,7 @@ foreach port {VDD VSS VOUT PH_A PH_B} {
 
 # Write the views
 select top cell
-puts "pump_core: [llength $pins] terminals, [llength $keys] channel slots, box [box values]"
+puts "pump_core: [llength $pins] terminals, [llength $slots] signal slots, channel [expr {-$cursor}] um, box [box values]"
 file mkdir $out
 cd $out
 writeall force
