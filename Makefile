@@ -6,7 +6,7 @@ CELLS := clock_gen comparator control pump_core divider reservoir
 SOURCES := $(wildcard $(CELLS:%=cells/src/%.cir))
 BUILT := $(SOURCES:cells/src/%.cir=%)
 
-.PHONY: all setup schematics netlists layout test regulation clean
+.PHONY: all setup schematics netlists layout rules picture test regulation clean
 
 # keep the generated schematics and symbols
 .SECONDARY:
@@ -39,9 +39,20 @@ build/layout/pump_core.mag: layout/pump_core.tcl
 	@grep '^pump_core:' build/layout.log
 	@test -s build/layout/pump_core.gds || (echo "no GDS written, see build/layout.log"; exit 1)
 
+# own rule scripts on the drawn core
+rules: layout
+	python3 tools/rule_latchup.py build/layout/pump_core.gds
+	python3 tools/rule_wide_spacing.py build/layout/pump_core.gds
+
+# picture of the drawn core for the documents
+picture: doc/pump_core_layout.png
+
+doc/pump_core_layout.png: build/layout/pump_core.mag tools/plot_layout.py
+	python3 tools/plot_layout.py build/layout/pump_core.gds $@
+
 # install the Python packages the measurements import
 setup:
-	@python3 -c 'import numpy, scipy, pytest' 2>/dev/null || python3 -m pip install -q numpy scipy pytest
+	@python3 -c 'import numpy, scipy, pytest, klayout.db' 2>/dev/null || python3 -m pip install -q numpy scipy pytest klayout
 
 test: setup netlists
 	python3 -m pytest -q tests
