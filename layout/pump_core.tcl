@@ -4,8 +4,9 @@ set out [lindex $argv end]
 units microns
 load pump_core
 set grid 0.005
+set dry 0
 
-# Devices of one half, from the VOUT spine outward
+# Devices of one half, from the VOUT spine outward, row by row
 # Nets: X stands for X_A in half A and X_B in half B, X~ for the other half's net.
 set half {
     {feed TOP m6}
@@ -13,6 +14,8 @@ set half {
     {mos nc sg13_hv_nmos 32 0.45 8 {TOP GN VDD VSS}}
     {mos nr sg13_hv_nmos 1 0.45 1 {GN GN~ VDD VSS}}
     {mim cb 25.8 {GN K}}
+    {mos po sg13_hv_pmos 80 0.45 16 {VOUT GP TOP VMAX}}
+    {row}
     {mos kd4 sg13_hv_pmos 8 0.45 2 {K KD VMAX VMAX}}
     {mos kd3 sg13_hv_nmos 4 0.45 1 {K KD VSS VSS}}
     {mos kd2 sg13_hv_pmos 4 0.45 1 {KD LSK VMAX VMAX}}
@@ -27,6 +30,7 @@ set half {
     {mos ko3 sg13_lv_pmos 2 0.13 1 {KO1 PH VDD VDD}}
     {mos ko2 sg13_lv_nmos 0.5 0.13 1 {KON BOT VSS VSS}}
     {mos ko1 sg13_lv_nmos 0.5 0.13 1 {KON PH VSS VSS}}
+    {row}
     {mos sk2 sg13_hv_pmos 4 0.45 1 {SK K VDD VDD}}
     {mos sk1 sg13_hv_nmos 3 0.45 1 {SK K VSS VSS}}
     {mos ao2 sg13_lv_nmos 1 0.13 1 {AN1 SK VSS VSS}}
@@ -43,16 +47,18 @@ set half {
     {mos ao4 sg13_lv_nmos 1 0.13 1 {AN2 SGP VSS VSS}}
     {mos sg1 sg13_hv_nmos 1 0.45 1 {SGP GP VSS VSS}}
     {mos sg2 sg13_hv_pmos 4 0.45 1 {SGP GP VDD VDD}}
-    {mos php sg13_lv_pmos 1 0.13 1 {PHB PH VDD VDD}}
-    {mos phn sg13_lv_nmos 0.5 0.13 1 {PHB PH VSS VSS}}
-    {mos b1p sg13_lv_pmos 3 0.13 1 {B1 BOTN VDD VDD}}
+    {row}
     {mos b1n sg13_lv_nmos 1.2 0.13 1 {B1 BOTN VSS VSS}}
-    {mos b2p sg13_lv_pmos 16 0.13 4 {B2 B1 VDD VDD}}
+    {mos b1p sg13_lv_pmos 3 0.13 1 {B1 BOTN VDD VDD}}
     {mos b2n sg13_lv_nmos 6 0.13 2 {B2 B1 VSS VSS}}
+    {mos b2p sg13_lv_pmos 16 0.13 4 {B2 B1 VDD VDD}}
     {mos b3n sg13_lv_nmos 28 0.13 8 {BOT B2 VSS VSS}}
     {mos b3p sg13_lv_pmos 112 0.25 28 {BOT B2 VDD VDD}}
     {mos bsp sg13_lv_pmos 1 0.13 1 {BSN BOT VDD VDD}}
     {mos bsn sg13_lv_nmos 0.5 0.13 1 {BSN BOT VSS VSS}}
+    {mos php sg13_lv_pmos 1 0.13 1 {PHB PH VDD VDD}}
+    {mos phn sg13_lv_nmos 0.5 0.13 1 {PHB PH VSS VSS}}
+    {row}
     {mos go1 sg13_lv_nmos 0.5 0.13 1 {GPON PHB VSS VSS}}
     {mos go2 sg13_lv_nmos 0.5 0.13 1 {GPON BSN VSS VSS}}
     {mos go3 sg13_lv_pmos 2 0.13 1 {GO1 PHB VDD VDD}}
@@ -67,7 +73,6 @@ set half {
     {mos gd2 sg13_hv_pmos 6 0.45 1 {GPD LSGN VMAX VMAX}}
     {mos gd3 sg13_hv_nmos 8 0.45 2 {GP GPD VSS VSS}}
     {mos gd4 sg13_hv_pmos 16 0.45 4 {GP GPD VMAX VMAX}}
-    {mos po sg13_hv_pmos 80 0.45 16 {VOUT GP TOP VMAX}}
 }
 
 # Devices shared by both halves, beyond half B
@@ -90,12 +95,15 @@ set common {
 # Floorplan
 set supplies {VDD VSS VMAX VOUT}
 set wide {VSS VDD VMAX VOUT TOP BOT}
+set apart {GP K PH_A PH_B PHB}
 set spine_width 4.0
 set element_gap 1.0
-set channel_depth 32.0
+set row_length 110.0
+set fold_width 24.0
 set unit_width 48.3
 set unit_pitch 52.5
 set array_gap 8.0
+set array_top 0.0
 
 # Geometry helpers
 proc snap {value} {
@@ -104,6 +112,8 @@ proc snap {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    global dry
+    if {$dry} return
     set left [snap [expr {min($x1, $x2)}]]
     set right [snap [expr {max($x1, $x2)}]]
     set bottom [snap [expr {min($y1, $y2)}]]
@@ -126,12 +136,13 @@ proc local_via {layer x y width height} {
 
 # Record a riser start, in global coordinates
 proc pin {net x y} {
-    global origin_x origin_y mirror pins
-    lappend pins [list $net [expr {$origin_x + $mirror * $x}] [expr {$origin_y + $y}]]
+    global origin_x origin_y mirror pins row side
+    lappend pins [list $net [expr {$origin_x + $mirror * $x}] [expr {$origin_y + $y}] $row $side]
 }
 
 proc place {cell} {
-    global origin_x origin_y mirror
+    global origin_x origin_y mirror dry
+    if {$dry} return
     set x [snap $origin_x]
     set y [snap $origin_y]
     if {$mirror < 0} {
@@ -181,14 +192,16 @@ proc mos_geometry {device w l nf} {
     set left [expr {min($left, $tie_x - 0.3)}]
     set right [expr {max($right, $gate_x + 0.3)}]
     set low [expr {min($bottom, $source_y - 0.3)}]
+    set high [expr {max($top, $finger / 2.0 + 1.0)}]
     if {$device eq "sg13_hv_pmos"} {
         set left [expr {$left - 2.0}]
         set low [expr {$low - 2.0}]
+        set high [expr {$high + 1.2}]
     }
     return [dict create cell $cell finger $finger pitch $pitch ring_x $ring_x ring_y $ring_y \
         drain_y $drain_y source_y $source_y tie_x $tie_x gate_x $gate_x \
         left $left right [expr {$right + ($device eq "sg13_hv_pmos" ? 2.0 : 0.0)}] \
-        low $low box [list $left $bottom $right $top] well [cell_box $cell]]
+        low $low high $high well [cell_box $cell]]
 }
 
 proc mos {name device w l nf nets} {
@@ -277,7 +290,7 @@ proc mim_geometry {width} {
     set plate [expr {$width / 2.0 + 0.6}]
     set pad_y [expr {-$plate - 3.0}]
     return [dict create cell $cell plate $plate pad_y $pad_y \
-        left -$plate right $plate low [expr {$pad_y - 0.9}]]
+        left -$plate right $plate low [expr {$pad_y - 1.4}] high $plate]
 }
 
 proc mim {name width nets} {
@@ -301,17 +314,18 @@ proc mim {name width nets} {
 
 # Feed through the channel to the capacitor array
 proc feed_geometry {} {
-    return [dict create left -3.0 right 3.0 low 0.0]
+    return [dict create left -3.0 right 3.0 low 0.0 high 0.0]
 }
 
 proc feed {net layer} {
-    global origin_x feeds
-    lappend feeds [list $net $layer $origin_x]
+    global origin_x feeds side
+    lappend feeds [list $net $layer $origin_x $side]
 }
 
 # Net names of an element in one half
 proc half_nets {nets side} {
     global supplies
+    if {$side eq "C"} {return $nets}
     set other [expr {$side eq "A" ? "B" : "A"}]
     set named {}
     foreach net $nets {
@@ -352,21 +366,6 @@ proc draw {element side} {
     }
 }
 
-# Place a list of elements outward from a cursor; side A is mirrored to the left
-proc row {elements side start} {
-    global origin_x origin_y mirror element_gap
-    set cursor $start
-    foreach element $elements {
-        set shape [extent $element]
-        set mirror [expr {$side eq "A" ? -1 : 1}]
-        set origin_x [expr {$mirror * ($cursor - [dict get $shape left])}]
-        set origin_y [expr {-[dict get $shape low]}]
-        draw $element $side
-        set cursor [expr {$cursor + [dict get $shape right] - [dict get $shape left] + $element_gap}]
-    }
-    return $cursor
-}
-
 # Channel slots: supplies and the plates are wide, every other net has one slot,
 # shared by the two halves when it stays inside each half
 proc slot_key {net} {
@@ -389,8 +388,230 @@ foreach element $common {
 }
 
 
+# Cut a list of elements into rows at each row mark, or where a row would pass row_length;
+# each entry is {element row origin}
+proc plan_rows {elements first_row start row_length} {
+    global element_gap
+    set plan {}
+    set row $first_row
+    set cursor $start
+    foreach element $elements {
+        if {$element eq "row"} {
+            incr row
+            set cursor $start
+            continue
+        }
+        set shape [extent $element]
+        set width [expr {[dict get $shape right] - [dict get $shape left]}]
+        if {$cursor > $start && $cursor + $width > $start + $row_length} {
+            incr row
+            set cursor $start
+        }
+        lappend plan [list $element $row [expr {$cursor - [dict get $shape left]}]]
+        set cursor [expr {$cursor + $width + $element_gap}]
+    }
+    return $plan
+}
+
+# Draw planned rows; a row runs outward from the spine when even and back when odd,
+# and side A is the mirror image of side B
+proc draw_rows {plan sides} {
+    global origin_x origin_y mirror row side row_base row_end
+    foreach entry $plan {
+        lassign $entry element row position
+        set shape [extent $element]
+        foreach side $sides {
+            set mirror [expr {$side eq "A" ? -1 : 1}]
+            set along $position
+            if {$row % 2 && $side ne "C"} {
+                set along [expr {$row_end($row) - $position}]
+                set mirror [expr {-$mirror}]
+            }
+            set origin_x [expr {($side eq "A" ? -1 : 1) * $along}]
+            set origin_y [expr {$row_base($row) - [dict get $shape low]}]
+            draw $element $side
+        }
+    }
+}
+
+proc element_high {element} {
+    set shape [extent $element]
+    return [expr {[dict get $shape high] - [dict get $shape low]}]
+}
+
+# Halves mirrored about the spine, folded into rows; shared devices on the last row
+set start [expr {$spine_width / 2.0 + $fold_width}]
+set half_plan [plan_rows $half 0 $start $row_length]
+set rows [expr {[lindex $half_plan end 1] + 1}]
+set common_width 0.0
+foreach element $common {
+    set shape [extent $element]
+    set common_width [expr {$common_width + [dict get $shape right] - [dict get $shape left] + $element_gap}]
+}
+set common_plan [plan_rows $common $rows [expr {-$common_width / 2.0}] $common_width]
+set last_row [lindex $common_plan end 1]
+
+# Row ends and heights
+for {set r 0} {$r <= $last_row} {incr r} {
+    set row_end($r) $start
+    set row_high($r) 0.0
+    set row_base($r) 0.0
+}
+foreach entry [concat $half_plan $common_plan] {
+    lassign $entry element r position
+    set shape [extent $element]
+    set row_end($r) [expr {max($row_end($r), $position + [dict get $shape right])}]
+    set row_high($r) [expr {max($row_high($r), [element_high $element])}]
+}
+foreach entry $half_plan {
+    lassign $entry element r position
+    set shape [extent $element]
+    if {$r % 2} {set row_end($r) [expr {max($row_end($r), $position - [dict get $shape left])}]}
+}
+set outer $start
+for {set r 0} {$r < $rows} {incr r} {set outer [expr {max($outer, $row_end($r))}]}
+for {set r 0} {$r < $rows} {incr r} {
+    if {$r % 2} {set row_end($r) [expr {$outer + $start}]}
+}
+
+# Find every terminal once without drawing, for the channels
+set dry 1
+set pins {}
+set feeds {}
+draw_rows $half_plan {A B}
+draw_rows $common_plan C
+lappend feeds [list VOUT spine 0.0 C]
+set dry 0
+
+# Rows that each net reaches, and the folds that join them at the row ends
+set reaches {}
+foreach item $pins {
+    lassign $item net x y r item_side
+    lappend reaches [list $net $x $r $item_side]
+}
+foreach item $feeds {
+    lassign $item net layer x item_side
+    lappend reaches [list $net $x 0 $item_side]
+}
+foreach item $reaches {
+    lassign $item net x r item_side
+    lappend rows_of($net) $r
+    if {$item_side ne "C"} {set folded($net,$item_side) 1}
+}
+# A fold into the shared row goes round the outer end, clear of the shared devices.
+# Inner folds never meet, so each starts again at the spine.
+set fold_cursor(outer) [expr {$outer + 1.0}]
+for {set r 0} {$r < $last_row} {incr r} {
+    set fold_end($r) outer
+    if {$r % 2 && $r < $rows - 1} {
+        set fold_end($r) $r
+        set fold_cursor($r) [expr {$spine_width / 2.0 + 1.0}]
+    }
+}
+set folds {}
+foreach net [lsort [array names rows_of]] {
+    set sorted [lsort -integer $rows_of($net)]
+    set low_row [lindex $sorted 0]
+    set high_row [lindex $sorted end]
+    for {set r $low_row} {$r < $high_row} {incr r} {
+        set width [expr {[slot_key $net] in $wide ? 1.0 : 0.3}]
+        set end $fold_end($r)
+        set x [expr {$fold_cursor($end) + $width / 2.0}]
+        set fold_cursor($end) [expr {$fold_cursor($end) + $width + 0.6}]
+        foreach fold_side {A B} {
+            if {![info exists folded($net,$fold_side)]} continue
+            set signed [expr {$fold_side eq "A" ? -$x : $x}]
+            lappend folds [list $net $r $signed $width]
+            lappend reaches [list $net $signed $r $fold_side] [list $net $signed [expr {$r + 1}] $fold_side]
+        }
+    }
+}
+for {set r 1} {$r < $rows - 1} {incr r 2} {
+    if {$fold_cursor($r) > $start} {
+        error "the inner folds need [expr {$fold_cursor($r)}] um, more than the $start um left"
+    }
+}
+
+# Channel of each row: signal nets packed into slots by their extent, nearest the row first,
+# then the supplies and plates on wide slots
+proc overlaps {intervals taken} {
+    foreach interval $intervals {
+        lassign $interval low high
+        foreach other $taken {
+            lassign $other other_low other_high
+            if {$low < $other_high + 1.0 && $other_low < $high + 1.0} {return 1}
+        }
+    }
+    return 0
+}
+
+foreach item $reaches {
+    lassign $item net x r
+    if {[info exists extent_of($r,$net)]} {
+        lassign $extent_of($r,$net) low high
+        set extent_of($r,$net) [list [expr {min($low, $x - 1.0)}] [expr {max($high, $x + 1.0)}]]
+    } else {
+        set extent_of($r,$net) [list [expr {$x - 1.0}] [expr {$x + 1.0}]]
+    }
+    set key [slot_key $net]
+    if {![info exists nets_of($r,$key)] || $net ni $nets_of($r,$key)} {lappend nets_of($r,$key) $net}
+}
+
+set slot_count 0
+for {set r 0} {$r <= $last_row} {incr r} {
+    set signals {}
+    set wides {}
+    foreach name [array names nets_of $r,*] {
+        set key [lindex [split $name ,] 1]
+        if {$key in $wide || $key in $apart} {
+            lappend wides $key
+            continue
+        }
+        set intervals {}
+        foreach net $nets_of($name) {lappend intervals $extent_of($r,$net)}
+        lappend signals [list [lindex [lsort -real -index 0 $intervals] 0 0] $key $intervals]
+    }
+    set slots {}
+    foreach entry [lsort -real -index 0 $signals] {
+        lassign $entry first key intervals
+        set slot 0
+        while {$slot < [llength $slots] && [overlaps $intervals [lindex $slots $slot]]} {incr slot}
+        if {$slot == [llength $slots]} {lappend slots {}}
+        lset slots $slot [concat [lindex $slots $slot] $intervals]
+        set track_y($r,$key) [expr {-2.0 - 0.15 - 0.75 * $slot}]
+        set track_width($r,$key) 0.3
+    }
+    set depth [expr {2.0 + 0.75 * [llength $slots]}]
+
+    # Swinging nets that span rows keep a wider space, so they couple less into the logic.
+    foreach key $apart {
+        if {$key ni $wides} continue
+        set track_y($r,$key) [expr {-$depth - 1.0}]
+        set track_width($r,$key) 0.3
+        set depth [expr {$depth + 2.0}]
+    }
+    foreach key $wide {
+        if {$key ni $wides} continue
+        set track_y($r,$key) [expr {-$depth - 0.8}]
+        set track_width($r,$key) 1.6
+        set depth [expr {$depth + 2.05}]
+    }
+    set channel_depth($r) [expr {$depth + 1.0}]
+    incr slot_count [llength $slots]
+}
+
+# Stack the rows: the plate buses over the array, then each channel under its row
+set base [expr {$array_top + 20.0}]
+for {set r 0} {$r <= $last_row} {incr r} {
+    set row_base($r) [expr {$base + $channel_depth($r)}]
+    foreach name [array names track_y $r,*] {
+        set track_y($name) [expr {$track_y($name) + $row_base($r)}]
+    }
+    set base [expr {$row_base($r) + $row_high($r) + 1.0}]
+}
+
 # Capacitor array, columns interleaved A B A B, two units high
-set array_top [expr {-$channel_depth - 20.0}]
+
 set unit_half [expr {$unit_width / 2.0 + 0.6}]
 set upper_y [expr {$array_top - $unit_half}]
 set lower_y [expr {$upper_y - $unit_pitch}]
@@ -437,103 +658,50 @@ foreach side {A B} {
     rect m7 $x1 [expr {$bus_y(TOP_$side) - 1.5}] $x2 [expr {$bus_y(TOP_$side) + 1.5}]
 }
 
-# Halves mirrored about the spine, shared devices beyond half B
+# Draw the rows
 set pins {}
 set feeds {}
-set start [expr {$spine_width / 2.0 + 2.5}]
-row $half A $start
-set end [row $half B $start]
-row $common B $end
-
-# VOUT spine from the channel down past the array
-lappend feeds [list VOUT spine 0]
-
-# Channel: signal nets packed into slots by their extent, nearest the row first,
-# then the supplies and plates on wide slots
-set reaches $pins
-foreach item $feeds {
-    lassign $item net layer x
-    lappend reaches [list $net $x]
-}
-foreach item $reaches {
-    lassign $item net x
-    if {[info exists extent_of($net)]} {
-        lassign $extent_of($net) low high
-        set extent_of($net) [list [expr {min($low, $x - 1.0)}] [expr {max($high, $x + 1.0)}]]
-    } else {
-        set extent_of($net) [list [expr {$x - 1.0}] [expr {$x + 1.0}]]
-    }
-    set key [slot_key $net]
-    if {![info exists nets_of($key)] || $net ni $nets_of($key)} {lappend nets_of($key) $net}
-}
-
-proc overlaps {intervals taken} {
-    foreach interval $intervals {
-        lassign $interval low high
-        foreach other $taken {
-            lassign $other other_low other_high
-            if {$low < $other_high + 1.0 && $other_low < $high + 1.0} {return 1}
-        }
-    }
-    return 0
-}
-
-set signals {}
-foreach key [array names nets_of] {
-    if {$key in $wide} continue
-    set intervals {}
-    foreach net $nets_of($key) {lappend intervals $extent_of($net)}
-    lappend signals [list [lindex [lsort -real -index 0 $intervals] 0 0] $key $intervals]
-}
-set slots {}
-foreach entry [lsort -real -index 0 $signals] {
-    lassign $entry start key intervals
-    set slot 0
-    while {$slot < [llength $slots] && [overlaps $intervals [lindex $slots $slot]]} {incr slot}
-    if {$slot == [llength $slots]} {lappend slots {}}
-    lset slots $slot [concat [lindex $slots $slot] $intervals]
-    set slot_of($key) $slot
-}
-set cursor -2.0
-for {set slot 0} {$slot < [llength $slots]} {incr slot} {
-    set slot_y($slot) [expr {$cursor - 0.15}]
-    set cursor [expr {$cursor - 0.75}]
-}
-foreach key [array names slot_of] {
-    set track_y($key) $slot_y($slot_of($key))
-    set track_width($key) 0.3
-}
-foreach key {TOP BOT VOUT VMAX VDD VSS} {
-    set track_y($key) [expr {$cursor - 0.8}]
-    set track_width($key) 1.6
-    set cursor [expr {$cursor - 2.05}]
-}
-if {$cursor < -$channel_depth} {
-    error "the channel needs [expr {-$cursor}] um, more than its budget of $channel_depth um"
-}
+draw_rows $half_plan {A B}
+draw_rows $common_plan C
+lappend feeds [list VOUT spine 0.0 C]
 
 # Tracks
-foreach key [array names nets_of] {
-    foreach net $nets_of($key) {
-        lassign $extent_of($net) low high
-        set half_width [expr {$track_width($key) / 2.0}]
-        rect m3 $low [expr {$track_y($key) - $half_width}] $high [expr {$track_y($key) + $half_width}]
-        set track_left($net) $low
+foreach name [array names extent_of] {
+    lassign [split $name ,] r net
+    set key [slot_key $net]
+    lassign $extent_of($name) low high
+    set half_width [expr {$track_width($r,$key) / 2.0}]
+    rect m3 $low [expr {$track_y($r,$key) - $half_width}] $high [expr {$track_y($r,$key) + $half_width}]
+    if {![info exists track_left($net)] || $low < [lindex $track_left($net) 0]} {
+        set track_left($net) [list $low $track_y($r,$key)]
     }
 }
 
 # Risers from every terminal down to its track
 foreach item $pins {
-    lassign $item net x y
-    set track [expr {$track_y([slot_key $net])}]
+    lassign $item net x y r
+    set track $track_y($r,[slot_key $net])
     rect m4 [expr {$x - 0.1}] [expr {$track - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
     rect via3 [expr {$x - 0.1}] [expr {$track - 0.15}] [expr {$x + 0.1}] [expr {$track + 0.15}]
+}
+
+# Folds between the channels of consecutive rows
+foreach item $folds {
+    lassign $item net r x width
+    set key [slot_key $net]
+    set bottom $track_y($r,$key)
+    set top $track_y([expr {$r + 1}],$key)
+    set half_width [expr {$width / 2.0}]
+    rect m4 [expr {$x - $half_width}] [expr {$bottom - 0.15}] [expr {$x + $half_width}] [expr {$top + 0.15}]
+    foreach y [list $bottom $top] {
+        rect via3 [expr {$x - $half_width}] [expr {$y - 0.15}] [expr {$x + $half_width}] [expr {$y + 0.15}]
+    }
 }
 
 # Feeds down to the plate buses and the spine
 foreach item $feeds {
     lassign $item net layer x
-    set y $track_y([slot_key $net])
+    set y $track_y(0,[slot_key $net])
     rect via3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
     rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
     switch $layer {
@@ -563,8 +731,8 @@ foreach port {VDD VSS VOUT PH_A PH_B} {
         set y [expr {$array_bottom + 1.0}]
         set layer m6
     } else {
-        set x [expr {$track_left($port) + 0.5}]
-        set y $track_y([slot_key $port])
+        lassign $track_left($port) x y
+        set x [expr {$x + 0.5}]
         set layer m3
     }
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
@@ -574,7 +742,7 @@ foreach port {VDD VSS VOUT PH_A PH_B} {
 
 # Write the views
 select top cell
-puts "pump_core: [llength $pins] terminals, [llength $slots] signal slots, channel [expr {-$cursor}] um, box [box values]"
+puts "pump_core: [llength $pins] terminals, [expr {$last_row + 1}] rows, $slot_count signal slots, [llength $folds] folds, box [box values]"
 file mkdir $out
 cd $out
 writeall force
