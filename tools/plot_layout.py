@@ -19,8 +19,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("layout")
     parser.add_argument("picture")
-    parser.add_argument("--width", type=int, default=1400)
-    parser.add_argument("--height", type=int, default=520)
+    parser.add_argument("--width", type=int, default=800)
+    parser.add_argument("--height", type=int, default=1000)
     args = parser.parse_args()
 
     # load the layout with the kit's colours
