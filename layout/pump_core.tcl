@@ -97,7 +97,7 @@ set supplies {VDD VSS VMAX VOUT}
 set wide {VSS VDD VMAX VOUT TOP BOT}
 set apart {GP K PH_A PH_B PHB}
 set spine_width 4.0
-set element_gap 1.0
+set element_gap 0.6
 set row_length 110.0
 set fold_width 24.0
 set unit_width 48.3
