@@ -61,3 +61,27 @@ Each entry is a failure met while the doubler was built, with its cause and the 
 3. With its output held at 1.1 V at slow, the pump core alone delivers no current (-22 uA): both top plates stay at the output voltage on every edge. At 1.4 V it delivers 459 uA, but its charging plate ends 587 mV below VDD. The pump core only works near its regulated output, so wake and start-up still fail at tt and slow. At fast, where VDD is 1.32 V, wake settles in 1.14 us and start-up in 2.94 us. The failure is recorded as the row pump_delivery_near_vdd and stays open.
 
 **The settle time passed on a stuck output.** The settle time was taken against the mean of the last 0.5 us, so an output stuck at 0.16 V read as settled in 2 to 3 us and met the wake and start-up rows. The measurement now fails when the final value is not within 54 mV of 1.8 V.
+
+## Pump core layout
+
+The drawn core is built by `make layout` from its Magic script and signed off alone by `signoff run signoff/pump_core.toml`. The figures below come from the pump bench at slow (ss, 1.08 V, -40 C, output held at 1.8 V).
+
+**Magic crashed while sizing the generated devices.** The script first loaded each generated cell to read its bounding box and then loaded the top cell again. After a few devices the edit cell became a descendant of a generated cell, and the next box went out of bounds and crashed Magic. Each size is now read from a temporary instance in the top cell, which is deleted at once.
+
+**pSD findings at the gate ends.** With the gate contact drawn on top only, the generator moved the pSD edge to 0.22 um from the bottom end of every gate, and the KLayout deck reported pSD.i and pSD.j on each transistor. Both gate contacts are drawn again, the generator's own vias are switched off, and the script places its own Via1 columns so that Metal2 stays clear of the gate contact rows.
+
+**Small Metal2 and Metal3 areas.** The via stacks that tie each guard ring to its riser were 0.3 um squares, under the 0.144 um2 minimum of Metal2 and Metal3. Their pads are now 0.6 by 0.3 um. The same pass moved the gate Via2 up its Metal2 pad, which had come within 0.17 um of the source and drain columns, widened the lower gate contact to the Metal1 minimum area and gave the Via1 columns their Metal2 end cap.
+
+**TopVia1 enclosure and TopMetal spacing.** TopMetal1 must enclose TopVia1 by 0.42 um, so every TopVia1 has its own 2.8 um pad. The bootstrap capacitor's top-plate pad sat 1.0 um below its plate, which is a notch under the 1.64 um TopMetal1 rule, and was moved 1 um further down. The two TopMetal2 plate buses are 6 um apart to keep the 2.0 um TopMetal2 space.
+
+**LVS refused the estimated wire loads.** The device list held five ideal capacitors that stood for the wiring before the layout existed. LVS fails on ideal elements, and the extracted core carries these loads itself, so they were removed.
+
+**The pump bench probed the output switches by name.** The extracted core renumbers its devices, so `@n.xdut.xmpo_a...[ids]` had no vector and the write failed. The bench now drives a replica of each output PMOS from the core's own nets (VOUT, GP, TOP and VMAX) and probes the replica's channel current, which is the same quantity. A first attempt read the replica's drain terminal current instead, which includes the gate-drain charge and gave 0.26% of reverse charge against 8e-9% from the channel current.
+
+**The extracted core delivered -110 uA.** The first layout placed each half in one row of 400 um with one channel slot for every net. Logic nets carried 40 to 60 fF of wiring, the gate-drive chain ran twice as slow as on the schematic, the kick came after the end of the charge phase and the bootstrap gates never charged up. The halves were reordered by signal flow and the channel was packed by net extent (9 slots instead of 43), which brought the logic nets to 12 to 18 fF, the delivery to 307 uA and the charging plate to 81 mV below VDD.
+
+**Folding the halves cost delivery.** The one-row core measured 815 by 205 um, so each half was folded into five rows, with the rows joined by Metal4 folds at the row ends. The first fold gave 229 to 258 uA, because GP, K, PH and PHB now ran beside the logic tracks of every row and coupled into them (PHB had 17 fF to GP alone). These nets have their own slots with 1.7 um of space, and the delivery is back to 295 uA on 105,000 um2.
+
+**Folds crossed the shared devices.** A fold from the last half row into the row of shared devices at the spine end ran under the risers of those devices, and two folds that met in one channel at the outer end shared an x position. Folds into the shared row now go round the outer end, and all outer folds take their own positions. The shared row is never split, because a split would leave its nets without a fold (PDI was open in LVS).
+
+**The charging plate is 110 mV short at slow.** The extracted wiring adds 12 to 18 fF to each net of the gate-drive chain, and at slow the kick (K) rises 7.4 ns after the phase edge instead of 4.4 ns on the schematic. The charge switch then conducts for less than 3 ns of the 10 ns phase. The pump still delivers 295 uA (250 uA needed), but the charging plate ends 110 mV below VDD against the 20 mV row, which stays open for the gate-drive rework. The weakest stages are the 0.5 um NMOS of the request gates (GPON switches 0.71 ns after the edge against 0.24 ns) and the level shifters with 0.5 um pull-ups (LSGN takes 1.8 ns against 1.0 ns).
