@@ -52,7 +52,8 @@ The project needs these tools on the PATH:
 | `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list |
 | xschem | netlists the leaf cells with the kit's xschemrc |
 | ngspice (with OSDI) | runs every bench |
-| Python 3 with numpy, scipy and pytest | measurements and tests |
+| Python 3 with numpy, scipy, pytest and the klayout module | measurements, tests, the own rule scripts and the layout picture |
+| Magic and netgen | draw the pump core with the kit's device generators, and extract and match it (through `signoff`) |
 
 The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh machine two commands do all of the set-up and the work:
 
@@ -60,8 +61,11 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 |---|---|
 | `make regulation` | installs the Python packages, builds the netlists and runs the regulation bench at the typical corner with 0, 100 and 200 uA (about 15 minutes on three cores) |
 | `make test` | installs the Python packages, builds the netlists and runs the tests of the measurements |
+| `make layout` | draws the pump core from `layout/pump_core.tcl` into `build/layout/pump_core.mag` and `.gds` (a few seconds) |
+| `make rules` | runs the own LU.b and wide-line spacing scripts on the drawn core |
+| `make picture` | redraws `doc/pump_core_layout.png` from the built GDS |
 
-`.ci/run` installs the missing tools, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It took 50 minutes on 8 cores.
+`.ci/run` installs the missing tools, builds the drawn core, runs `make rules` and `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It took 50 minutes on 8 cores.
 
 ## Design
 
@@ -70,12 +74,30 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 | clock_gen | xschem | gates CLK in power-down, makes the comparator's sample pulse on both edges, advances the pump phase while FIRE is high |
 | comparator | xschem | StrongARM with an NMOS input pair and a return-to-zero output, held in reset while SAMPLE is low |
 | control | xschem | FIRE, DISCHARGE and PRECHARGE from DECIDE, TEST and PD |
-| pump_core | xschem | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches and local break-before-make ordering |
+| pump_core | xschem, Magic | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches and local break-before-make ordering |
 | divider | xschem | rhigh divider with MIM speed-up capacitors, and equal MIM unit cells on VREF |
 | reservoir | xschem | 380 pF output capacitor, hv discharge switch and hv precharge PMOS on a switched n-well |
 | doubler | SPICE | top level that connects the leaves |
 
 Each leaf cell is kept as a device list under `cells/src/`, with the reason for each size beside the device. `tools/draw_schematic.py` generates the xschem schematic and symbol from it (`make schematics`), and the generated `.sch` and `.sym` files are committed. The netlists that the benches use are built from the schematics by xschem.
+
+## Pump core layout
+
+![Drawn pump core](doc/pump_core_layout.png)
+
+The pump core is drawn by `layout/pump_core.tcl`, a Magic script that uses the kit's own generators for every transistor and MIM unit. The eight flying-capacitor units sit at the bottom in four columns (A B A B), two units high. Above them the two halves are mirror images about the VOUT spine, each folded into five rows, and the shared devices (well-rail selector, power-down detect and the 2 pF rail capacitor) take the top row. Each row has a routing channel below it, with one Metal3 track for each net and a Metal4 riser from every terminal. Each thick-oxide PMOS well has its own substrate guard ring.
+
+To add or remove a device in a half, you edit its line in the list `half` of the script (or `common` for a shared device). A `{row}` line starts a new row. The tracks, risers and row ends are derived from the list, so nothing else needs to change. The device list in `cells/src/pump_core.cir` must change with it, because LVS compares the two.
+
+`signoff run signoff/pump_core.toml` signs off the core alone: KLayout DRC, LVS with Magic and netgen, capacitance extraction, the planted layout fault, and the delivery row of the pump bench on the extracted core at all three corners. In `signoff/doubler.toml` the core has its layout key, so every row of the doubler simulates the extracted core.
+
+| Figure | Value |
+|---|---|
+| Area | 104,570 um2 (278 by 377 um) |
+| Extracted wiring | 2.45 pF, capacitance only |
+| Pump delivery into 1.8 V at slow, extracted (schematic) | 295 uA (366 uA) |
+| Charging plate below VDD at slow, extracted (schematic) | 111 mV (5.2 mV) |
+| LU.b and wide-line spacing violations | 0 |
 
 ## Testbenches
 
