@@ -75,7 +75,7 @@ set half {
     {mos gd4 sg13_hv_pmos 16 0.45 4 {GP GPD VMAX VMAX}}
 }
 
-# Devices shared by both halves, beyond half B
+# Devices shared by both halves, on the top row
 set common {
     {mos m2 sg13_hv_pmos 12 0.45 2 {VMAX VMOFF VOUT VMAX}}
     {mos m1 sg13_hv_pmos 4 0.45 1 {VMAX VOUT VDD VMAX}}
@@ -162,6 +162,8 @@ proc generated {device args} {
     return $generated_cells($key)
 }
 
+# Size of a generated cell, read from a temporary instance.
+# Loading the cell itself would change the edit cell, and Magic crashed on the next box.
 proc cell_box {cell} {
     global cell_boxes
     if {![info exists cell_boxes($cell)]} {
@@ -366,8 +368,7 @@ proc draw {element side} {
     }
 }
 
-# Channel slots: supplies and the plates are wide, every other net has one slot,
-# shared by the two halves when it stays inside each half
+# Slot keys: a net that stays inside each half shares its slot with its mirror
 proc slot_key {net} {
     global crossing
     if {[regexp {^(.*)_[AB]$} $net all base] && ![info exists crossing($base)]} {
