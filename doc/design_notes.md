@@ -85,3 +85,15 @@ The drawn core is built by `make layout` from its Magic script and signed off al
 **Folds crossed the shared devices.** A fold from the last half row into the row of shared devices at the spine end ran under the risers of those devices, and two folds that met in one channel at the outer end shared an x position. Folds into the shared row now go round the outer end, and all outer folds take their own positions. The shared row is never split, because a split would leave its nets without a fold (PDI was open in LVS).
 
 **The charging plate is 110 mV short at slow.** The extracted wiring adds 12 to 18 fF to each net of the gate-drive chain, and at slow the kick (K) rises 7.4 ns after the phase edge instead of 4.4 ns on the schematic. The charge switch then conducts for less than 3 ns of the 10 ns phase. The pump still delivers 295 uA (250 uA needed), but the charging plate ends 110 mV below VDD against the 20 mV row, which stays open for the gate-drive rework. The weakest stages are the 0.5 um NMOS of the request gates (GPON switches 0.71 ns after the edge against 0.24 ns) and the level shifters with 0.5 um pull-ups (LSGN takes 1.8 ns against 1.0 ns).
+
+The pump bench of `signoff/doubler.toml` at slow was run on both netlists with `signoff sim signoff/doubler.toml pump --corner slow`, once as configured (extracted core) and once with `--schematic`. The time is that of one ngspice run at 1.8 V on one thread.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| delivered_ua, output at 1.8 V | 365.78 | 294.78 |
+| shortfall_mv, output at 1.8 V | 5.22 | 110.57 |
+| reverse_pct, output at 1.8 V | 8.0e-9 | 8.1e-9 |
+| delivered_ua, output at 1.1 V | -22.10 | -9.58 |
+| ngspice time | 7.1 s | 13.8 s |
+
+The extracted netlist adds 459 wiring capacitors to the core's 136 devices. The closed loop still regulates on the extracted core: the regulation bench at tt with 100 uA gives 1.8055 V (1.8062 V on the schematic) with 18.7 mV of ripple, and 1.7677 to 1.8521 V for the mean and 3 sigma of its 10 mismatch samples.
