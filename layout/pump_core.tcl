@@ -579,10 +579,10 @@ for {set r 0} {$r <= $last_row} {incr r} {
         while {$slot < [llength $slots] && [overlaps $intervals [lindex $slots $slot]]} {incr slot}
         if {$slot == [llength $slots]} {lappend slots {}}
         lset slots $slot [concat [lindex $slots $slot] $intervals]
-        set track_y($r,$key) [expr {-2.0 - 0.15 - 0.75 * $slot}]
+        set track_y($r,$key) [expr {-2.0 - 0.15 - 1.2 * $slot}]
         set track_width($r,$key) 0.3
     }
-    set depth [expr {2.0 + 0.75 * [llength $slots]}]
+    set depth [expr {2.0 + 1.2 * [llength $slots]}]
 
     # Swinging nets that span rows keep a wider space, so they couple less into the logic.
     foreach key $apart {
