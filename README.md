@@ -93,10 +93,10 @@ To add or remove a device in a half, you edit its line in the list `half` of the
 
 | Figure | Value |
 |---|---|
-| Area | 104,570 um2 (278 by 377 um) |
-| Extracted wiring | 2.44 pF, capacitance only |
-| Pump delivery into 1.8 V at slow, extracted (schematic) | 295 uA (366 uA) |
-| Charging plate below VDD at slow, extracted (schematic) | 111 mV (5.2 mV) |
+| Area | 107,200 um2 (278 by 386 um) |
+| Extracted wiring | 2.46 pF, capacitance only |
+| Pump delivery into 1.8 V at slow, extracted (schematic) | 308 uA (366 uA) |
+| Charging plate below VDD at slow, extracted (schematic) | 79 mV (5.2 mV) |
 | LU.b and wide-line spacing violations | 0 |
 
 ## Testbenches

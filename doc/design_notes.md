@@ -80,20 +80,20 @@ The drawn core is built by `make layout` from its Magic script and signed off al
 
 **The extracted core delivered -110 uA.** The first layout placed each half in one row of 400 um with one channel slot for every net. Logic nets carried 40 to 60 fF of wiring, the gate-drive chain ran twice as slow as on the schematic, the kick came after the end of the charge phase and the bootstrap gates never charged up. The halves were reordered by signal flow and the channel was packed by net extent (9 slots instead of 43), which brought the logic nets to 12 to 18 fF, the delivery to 307 uA and the charging plate to 81 mV below VDD.
 
-**Folding the halves cost delivery.** The one-row core measured 815 by 205 um, so each half was folded into five rows, with the rows joined by Metal4 folds at the row ends. The first fold gave 229 to 258 uA, because GP, K, PH and PHB now ran beside the logic tracks of every row and coupled into them (PHB had 17 fF to GP alone). These nets have their own slots with 1.7 um of space, and the delivery is back to 295 uA on 105,000 um2.
+**Folding the halves cost delivery.** The one-row core measured 815 by 205 um, so each half was folded into five rows, with the rows joined by Metal4 folds at the row ends. The first fold gave 229 to 258 uA, because GP, K, PH and PHB now ran beside the logic tracks of every row and coupled into them (PHB had 17 fF to GP alone). These nets have their own slots with 1.7 um of space, which gave 295 uA. The logic tracks coupled into each other as well, so their pitch went from 0.75 to 1.2 um, and the folded core now delivers 308 uA with the charging plate 79 mV below VDD, on 107,000 um2. A pitch of 1.6 um gained only 0.4 uA more.
 
 **Folds crossed the shared devices.** A fold from the last half row into the row of shared devices at the spine end ran under the risers of those devices, and two folds that met in one channel at the outer end shared an x position. Folds into the shared row now go round the outer end, and all outer folds take their own positions. The shared row is never split, because a split would leave its nets without a fold (PDI was open in LVS).
 
-**The charging plate is 110 mV short at slow.** The extracted wiring adds 12 to 18 fF to each net of the gate-drive chain, and at slow the kick (K) rises 7.4 ns after the phase edge instead of 4.4 ns on the schematic. The charge switch then conducts for less than 3 ns of the 10 ns phase. The pump still delivers 295 uA (250 uA needed), but the charging plate ends 110 mV below VDD against the 20 mV row, which stays open for the gate-drive rework. The weakest stages are the 0.5 um NMOS of the request gates (GPON switches 0.71 ns after the edge against 0.24 ns) and the level shifters with 0.5 um pull-ups (LSGN takes 1.8 ns against 1.0 ns).
+**The charging plate is 79 mV short at slow.** The extracted wiring adds 10 to 18 fF to each net of the gate-drive chain, and at slow the kick (K) rises 7.1 ns after the phase edge instead of 4.4 ns on the schematic. The charge switch then conducts for about 3 ns of the 10 ns phase. The pump still delivers 308 uA (250 uA needed), but the charging plate ends 79 mV below VDD against the 20 mV row, which stays open for the gate-drive rework. The weakest stages are the 0.5 um NMOS of the request gates (GPON switches 0.77 ns after the edge against 0.24 ns) and the level shifters with 0.5 um pull-ups (LSGN takes 1.7 ns against 1.0 ns).
 
 The pump bench of `signoff/doubler.toml` at slow was run on both netlists with `signoff sim signoff/doubler.toml pump --corner slow`, once as configured (extracted core) and once with `--schematic`. The time is that of one ngspice run at 1.8 V on one thread.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| delivered_ua, output at 1.8 V | 365.78 | 294.78 |
-| shortfall_mv, output at 1.8 V | 5.22 | 110.57 |
-| reverse_pct, output at 1.8 V | 8.0e-9 | 8.1e-9 |
-| delivered_ua, output at 1.1 V | -22.10 | -9.58 |
-| ngspice time | 7.1 s | 13.8 s |
+| delivered_ua, output at 1.8 V | 365.78 | 308.33 |
+| shortfall_mv, output at 1.8 V | 5.22 | 79.13 |
+| reverse_pct, output at 1.8 V | 8.0e-9 | 7.5e-9 |
+| delivered_ua, output at 1.1 V | -22.10 | -12.47 |
+| ngspice time | 7.6 s | 16.6 s |
 
-The extracted netlist adds 459 wiring capacitors to the core's 136 devices. The closed loop still regulates on the extracted core: the regulation bench at tt with 100 uA gives 1.8055 V (1.8062 V on the schematic) with 18.7 mV of ripple, and 1.7677 to 1.8521 V for the mean and 3 sigma of its 10 mismatch samples.
+The extracted netlist adds 458 wiring capacitors to the core's 136 devices. The closed loop also regulates on the extracted core. With the earlier track pitch of 0.75 um (295 uA at slow), the regulation bench at tt with 100 uA gave 1.8055 V (1.8062 V on the schematic) with 18.7 mV of ripple, and 1.7677 to 1.8521 V for the mean and 3 sigma of its 10 mismatch samples.
