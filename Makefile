@@ -1,6 +1,7 @@
 # Doubler build
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := clock_gen comparator control pump_core divider reservoir
 # drawn from a device list by tools/draw_schematic.py until they are redrawn in xschem
 GENERATED := pump_core
@@ -10,7 +11,11 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory; set split_files 1' -n -s -x -q
 FLATTEN := $(dir $(shell command -v xschem))../share/xschem/flatten.awk
 
+<<<<<<< HEAD
 .PHONY: all setup schematics netlists compare test regulation clean
+=======
+.PHONY: all setup schematics netlists layout rules picture test regulation clean
+>>>>>>> 57515faf8e2892a775c93f70d05bee1d0ccbdaeb
 
 # keep the generated schematics and symbols
 .SECONDARY:
@@ -52,9 +57,31 @@ compare: netlists
 	      && ! grep -q '^Property errors' build/compare/$$cell.out || status=1; \
 	done; exit $$status
 
+# draw the pump core with the kit's device generators
+layout: build/layout/pump_core.mag
+
+build/layout/pump_core.mag: layout/pump_core.tcl
+	rm -rf build/layout
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pump_core.tcl build/layout \
+	    </dev/null >build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep '^pump_core:' build/layout.log
+	@test -s build/layout/pump_core.gds || (echo "no GDS written, see build/layout.log"; exit 1)
+
+# own rule scripts on the drawn core
+rules: layout
+	python3 tools/rule_latchup.py build/layout/pump_core.gds
+	python3 tools/rule_wide_spacing.py build/layout/pump_core.gds
+
+# picture of the drawn core for the documents
+picture: doc/pump_core_layout.png
+
+doc/pump_core_layout.png: build/layout/pump_core.mag tools/plot_layout.py
+	python3 tools/plot_layout.py build/layout/pump_core.gds $@
+
 # install the Python packages the measurements import
 setup:
-	@python3 -c 'import numpy, scipy, pytest' 2>/dev/null || python3 -m pip install -q numpy scipy pytest
+	@python3 -c 'import numpy, scipy, pytest, klayout.db' 2>/dev/null || python3 -m pip install -q numpy scipy pytest klayout
 
 test: setup netlists
 	python3 -m pytest -q tests

@@ -15,13 +15,26 @@ Rphb phbsrc phb 200
 
 Xdut vdd 0 vout pha phb pump_core
 
+* replicas of the output switches on the core's own nets, probed for their channel current
+* The extracted core renumbers its devices, so the switches can't be probed by name.
+Edrain_a rdrain_a 0 vout 0 1
+Egate_a rgate_a 0 xdut.gp_a 0 1
+Esource_a rsource_a 0 xdut.top_a 0 1
+Ewell_a rwell_a 0 xdut.vw 0 1
+Xrep_a rdrain_a rgate_a rsource_a rwell_a sg13_hv_pmos w=80u l=0.45u ng=16
+Edrain_b rdrain_b 0 vout 0 1
+Egate_b rgate_b 0 xdut.gp_b 0 1
+Esource_b rsource_b 0 xdut.top_b 0 1
+Ewell_b rwell_b 0 xdut.vw 0 1
+Xrep_b rdrain_b rgate_b rsource_b rwell_b sg13_hv_pmos w=80u l=0.45u ng=16
+
 * The figures are taken over the last 200 ns, because at the slow corner the
 * driver and well rails take up to 250 ns to come up from the operating point.
 .ic v(vout)={vhold}
 .tran 100p 500n
 .control
 set num_threads=1
-save i(vhold) v(hold) v(vdd) v(vout) v(pha) v(phb) @n.xdut.xmpo_a.nsg13_hv_pmos[ids] @n.xdut.xmpo_b.nsg13_hv_pmos[ids]
+save i(vhold) v(hold) v(vdd) v(vout) v(pha) v(phb) @n.xrep_a.nsg13_hv_pmos[ids] @n.xrep_b.nsg13_hv_pmos[ids]
 save v(xdut.top_a) v(xdut.top_b) v(xdut.xs_a) v(xdut.xs_b) v(xdut.xa) v(xdut.xb) v(xdut.vw) v(xdut.vaux) v(xdut.vmax)
 save v(xdut.gn_a) v(xdut.gn_b) v(xdut.k_a) v(xdut.k_b) v(xdut.kd_a) v(xdut.kd_b) v(xdut.gp_a) v(xdut.gp_b) v(xdut.gpd_a) v(xdut.gpd_b)
 save v(xdut.lsg_a) v(xdut.lsg_b) v(xdut.lsgn_a) v(xdut.lsgn_b) v(xdut.lsk_a) v(xdut.lsk_b) v(xdut.lskn_a) v(xdut.lskn_b)

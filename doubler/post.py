@@ -17,8 +17,8 @@ VOUT_TARGET = 1.8
 VOUT_TOLERANCE = 0.054
 PUMP_START = 300e-9
 PUMP_RESTART = 600e-9
-PMOS_A = "i(@n.xdut.xmpo_a.nsg13_hv_pmos[ids])"
-PMOS_B = "i(@n.xdut.xmpo_b.nsg13_hv_pmos[ids])"
+PMOS_A = "i(@n.xrep_a.nsg13_hv_pmos[ids])"
+PMOS_B = "i(@n.xrep_b.nsg13_hv_pmos[ids])"
 WELL = "v(xdut.vw)"
 
 # pump_core ports as the pump bench connects them (VSS is ground)

@@ -13,8 +13,8 @@ from doubler import post
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-PMOS_A = "i(@n.xdut.xmpo_a.nsg13_hv_pmos[ids])"
-PMOS_B = "i(@n.xdut.xmpo_b.nsg13_hv_pmos[ids])"
+PMOS_A = "i(@n.xrep_a.nsg13_hv_pmos[ids])"
+PMOS_B = "i(@n.xrep_b.nsg13_hv_pmos[ids])"
 
 
 def run(bench, folder, capsys):

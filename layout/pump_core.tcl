@@ -1,0 +1,751 @@
+# Pump core layout
+
+set out [lindex $argv end]
+units microns
+load pump_core
+set grid 0.005
+set dry 0
+
+# Devices of one half, from the VOUT spine outward, row by row
+# Nets: X stands for X_A in half A and X_B in half B, X~ for the other half's net.
+set half {
+    {feed TOP m6}
+    {feed BOT m5}
+    {mos nc sg13_hv_nmos 32 0.45 8 {TOP GN VDD VSS}}
+    {mos nr sg13_hv_nmos 1 0.45 1 {GN GN~ VDD VSS}}
+    {mim cb 25.8 {GN K}}
+    {mos po sg13_hv_pmos 80 0.45 16 {VOUT GP TOP VMAX}}
+    {row}
+    {mos kd4 sg13_hv_pmos 8 0.45 2 {K KD VMAX VMAX}}
+    {mos kd3 sg13_hv_nmos 4 0.45 1 {K KD VSS VSS}}
+    {mos kd2 sg13_hv_pmos 4 0.45 1 {KD LSK VMAX VMAX}}
+    {mos kd1 sg13_hv_nmos 2 0.45 1 {KD LSK VSS VSS}}
+    {mos lk4 sg13_hv_pmos 0.5 0.45 1 {LSK LSKN VMAX VMAX}}
+    {mos lk3 sg13_hv_pmos 0.5 0.45 1 {LSKN LSK VMAX VMAX}}
+    {mos lk2 sg13_hv_nmos 3 0.45 1 {LSK KONB VSS VSS}}
+    {mos lk1 sg13_hv_nmos 3 0.45 1 {LSKN KON VSS VSS}}
+    {mos ki2 sg13_lv_pmos 1 0.13 1 {KONB KON VDD VDD}}
+    {mos ki1 sg13_lv_nmos 0.5 0.13 1 {KONB KON VSS VSS}}
+    {mos ko4 sg13_lv_pmos 2 0.13 1 {KON BOT KO1 VDD}}
+    {mos ko3 sg13_lv_pmos 2 0.13 1 {KO1 PH VDD VDD}}
+    {mos ko2 sg13_lv_nmos 0.5 0.13 1 {KON BOT VSS VSS}}
+    {mos ko1 sg13_lv_nmos 0.5 0.13 1 {KON PH VSS VSS}}
+    {row}
+    {mos sk2 sg13_hv_pmos 4 0.45 1 {SK K VDD VDD}}
+    {mos sk1 sg13_hv_nmos 3 0.45 1 {SK K VSS VSS}}
+    {mos ao2 sg13_lv_nmos 1 0.13 1 {AN1 SK VSS VSS}}
+    {mos ao5 sg13_lv_nmos 1 0.13 1 {BOTN SK AN3 VSS}}
+    {mos ao8 sg13_lv_pmos 3 0.13 1 {AP1 SK VDD VDD}}
+    {mos ao11 sg13_lv_pmos 3 0.13 1 {BOTN SK AP2 VDD}}
+    {mos ao1 sg13_lv_nmos 1 0.13 1 {BOTN PH AN1 VSS}}
+    {mos ao7 sg13_lv_pmos 3 0.13 1 {AP1 PH VDD VDD}}
+    {mos ao3 sg13_lv_nmos 1 0.13 1 {BOTN PHB AN2 VSS}}
+    {mos ao9 sg13_lv_pmos 3 0.13 1 {AP2 PHB AP1 VDD}}
+    {mos ao12 sg13_lv_pmos 3 0.13 1 {BOTN SGP AP2 VDD}}
+    {mos ao10 sg13_lv_pmos 3 0.13 1 {AP2 SGP AP1 VDD}}
+    {mos ao6 sg13_lv_nmos 1 0.13 1 {AN3 SGP VSS VSS}}
+    {mos ao4 sg13_lv_nmos 1 0.13 1 {AN2 SGP VSS VSS}}
+    {mos sg1 sg13_hv_nmos 1 0.45 1 {SGP GP VSS VSS}}
+    {mos sg2 sg13_hv_pmos 4 0.45 1 {SGP GP VDD VDD}}
+    {row}
+    {mos b1n sg13_lv_nmos 1.2 0.13 1 {B1 BOTN VSS VSS}}
+    {mos b1p sg13_lv_pmos 3 0.13 1 {B1 BOTN VDD VDD}}
+    {mos b2n sg13_lv_nmos 6 0.13 2 {B2 B1 VSS VSS}}
+    {mos b2p sg13_lv_pmos 16 0.13 4 {B2 B1 VDD VDD}}
+    {mos b3n sg13_lv_nmos 28 0.13 8 {BOT B2 VSS VSS}}
+    {mos b3p sg13_lv_pmos 112 0.25 28 {BOT B2 VDD VDD}}
+    {mos bsp sg13_lv_pmos 1 0.13 1 {BSN BOT VDD VDD}}
+    {mos bsn sg13_lv_nmos 0.5 0.13 1 {BSN BOT VSS VSS}}
+    {mos php sg13_lv_pmos 1 0.13 1 {PHB PH VDD VDD}}
+    {mos phn sg13_lv_nmos 0.5 0.13 1 {PHB PH VSS VSS}}
+    {row}
+    {mos go1 sg13_lv_nmos 0.5 0.13 1 {GPON PHB VSS VSS}}
+    {mos go2 sg13_lv_nmos 0.5 0.13 1 {GPON BSN VSS VSS}}
+    {mos go3 sg13_lv_pmos 2 0.13 1 {GO1 PHB VDD VDD}}
+    {mos go4 sg13_lv_pmos 2 0.13 1 {GPON BSN GO1 VDD}}
+    {mos gi1 sg13_lv_nmos 0.5 0.13 1 {GPONB GPON VSS VSS}}
+    {mos gi2 sg13_lv_pmos 1 0.13 1 {GPONB GPON VDD VDD}}
+    {mos lg1 sg13_hv_nmos 3 0.45 1 {LSGN GPON VSS VSS}}
+    {mos lg2 sg13_hv_nmos 3 0.45 1 {LSG GPONB VSS VSS}}
+    {mos lg3 sg13_hv_pmos 0.5 0.45 1 {LSGN LSG VMAX VMAX}}
+    {mos lg4 sg13_hv_pmos 0.5 0.45 1 {LSG LSGN VMAX VMAX}}
+    {mos gd1 sg13_hv_nmos 3 0.45 1 {GPD LSGN VSS VSS}}
+    {mos gd2 sg13_hv_pmos 6 0.45 1 {GPD LSGN VMAX VMAX}}
+    {mos gd3 sg13_hv_nmos 8 0.45 2 {GP GPD VSS VSS}}
+    {mos gd4 sg13_hv_pmos 16 0.45 4 {GP GPD VMAX VMAX}}
+}
+
+# Devices shared by both halves, on the top row
+set common {
+    {mos m2 sg13_hv_pmos 12 0.45 2 {VMAX VMOFF VOUT VMAX}}
+    {mos m1 sg13_hv_pmos 4 0.45 1 {VMAX VOUT VDD VMAX}}
+    {mim cm 36.5 {VMAX VSS}}
+    {mos lv4 sg13_hv_pmos 0.5 0.45 1 {VMOFF VMOFFN VMAX VMAX}}
+    {mos lv3 sg13_hv_pmos 0.5 0.45 1 {VMOFFN VMOFF VMAX VMAX}}
+    {mos lv2 sg13_hv_nmos 2 0.45 1 {VMOFF PDIB VSS VSS}}
+    {mos lv1 sg13_hv_nmos 2 0.45 1 {VMOFFN PDI VSS VSS}}
+    {mos pd6 sg13_lv_pmos 1 0.13 1 {PDIB PDI VDD VDD}}
+    {mos pd5 sg13_lv_nmos 0.5 0.13 1 {PDIB PDI VSS VSS}}
+    {mos pd4 sg13_lv_pmos 1 0.13 1 {PDI PH_B PD1 VDD}}
+    {mos pd3 sg13_lv_pmos 1 0.13 1 {PD1 PH_A VDD VDD}}
+    {mos pd2 sg13_lv_nmos 0.5 0.13 1 {PDI PH_B VSS VSS}}
+    {mos pd1 sg13_lv_nmos 0.5 0.13 1 {PDI PH_A VSS VSS}}
+}
+
+# Floorplan
+set supplies {VDD VSS VMAX VOUT}
+set wide {VSS VDD VMAX VOUT TOP BOT}
+set apart {GP K PH_A PH_B PHB}
+set spine_width 4.0
+set element_gap 0.6
+set row_length 110.0
+set fold_width 24.0
+set unit_width 48.3
+set unit_pitch 52.5
+set array_gap 8.0
+set array_top 0.0
+
+# Geometry helpers
+proc snap {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    global dry
+    if {$dry} return
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set top [snap [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+# Paint in the frame of the element being drawn
+proc local {layer x1 y1 x2 y2} {
+    global origin_x origin_y mirror
+    rect $layer [expr {$origin_x + $mirror * $x1}] [expr {$origin_y + $y1}] \
+        [expr {$origin_x + $mirror * $x2}] [expr {$origin_y + $y2}]
+}
+
+proc local_via {layer x y width height} {
+    local $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Record a riser start, in global coordinates
+proc pin {net x y} {
+    global origin_x origin_y mirror pins row side
+    lappend pins [list $net [expr {$origin_x + $mirror * $x}] [expr {$origin_y + $y}] $row $side]
+}
+
+proc place {cell} {
+    global origin_x origin_y mirror dry
+    if {$dry} return
+    set x [snap $origin_x]
+    set y [snap $origin_y]
+    if {$mirror < 0} {
+        getcell $cell child 0 0 parent ${x}um ${y}um h
+    } else {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    }
+}
+
+# Kit generator cells, one for each parameter set
+proc generated {device args} {
+    global generated_cells
+    set key [list $device {*}$args]
+    if {![info exists generated_cells($key)]} {
+        set generated_cells($key) [magic::gencell_makecell sg13g2::$device {*}$args]
+    }
+    return $generated_cells($key)
+}
+
+# Size of a generated cell, read from a temporary instance.
+# Loading the cell itself would change the edit cell, and Magic crashed on the next box.
+proc cell_box {cell} {
+    global cell_boxes
+    if {![info exists cell_boxes($cell)]} {
+        set use [getcell $cell child 0 0 parent 0um 0um]
+        select cell $use
+        set cell_boxes($cell) [box values]
+        delete
+    }
+    return $cell_boxes($cell)
+}
+
+# Transistor with its ring of substrate or well ties
+# Drains and sources are strapped on Metal3 below the device, the gate on Metal3 above it;
+# every terminal leaves on a Metal4 riser toward the channel below.
+proc mos_geometry {device w l nf} {
+    set finger [expr {double($w) / $nf}]
+    set pitch [expr {$l + 0.38}]
+    set cell [generated $device w $finger l $l nf $nf guard 1 conn_gates 1 \
+        viasrc 0 viadrn 0 viagate 0 doports 0]
+    set ring_x [expr {$nf * $pitch / 2.0 + 0.51}]
+    set ring_y [expr {$finger / 2.0 + 0.59}]
+    set drain_y [expr {-$ring_y - 0.6}]
+    set source_y [expr {$drain_y - 0.6}]
+    lassign [cell_box $cell] left bottom right top
+    set tie_x [expr {-$ring_x - 0.4}]
+    set gate_x [expr {$nf * $pitch / 2.0}]
+    if {$nf == 1} {set gate_x [expr {$gate_x + 0.51}]}
+    set left [expr {min($left, $tie_x - 0.3)}]
+    set right [expr {max($right, $gate_x + 0.3)}]
+    set low [expr {min($bottom, $source_y - 0.3)}]
+    set high [expr {max($top, $finger / 2.0 + 1.0)}]
+    if {$device eq "sg13_hv_pmos"} {
+        set left [expr {$left - 2.0}]
+        set low [expr {$low - 2.0}]
+        set high [expr {$high + 1.2}]
+    }
+    return [dict create cell $cell finger $finger pitch $pitch ring_x $ring_x ring_y $ring_y \
+        drain_y $drain_y source_y $source_y tie_x $tie_x gate_x $gate_x \
+        left $left right [expr {$right + ($device eq "sg13_hv_pmos" ? 2.0 : 0.0)}] \
+        low $low high $high well [cell_box $cell]]
+}
+
+proc mos {name device w l nf nets} {
+    set shape [mos_geometry $device $w $l $nf]
+    dict with shape {}
+    lassign $nets drain gate source bulk
+    place $cell
+
+    # strap drains and sources, keeping Metal2 clear of the gate contacts
+    if {$finger < 1.0} {
+        set via_bottom -0.15
+        set via_top 0.15
+        set metal_top 0.15
+    } else {
+        set via_bottom [expr {-$finger / 2.0 + 0.14}]
+        set via_top [expr {$finger / 2.0 - 0.35}]
+        set metal_top [expr {$via_top + 0.05}]
+    }
+    for {set column 0} {$column <= $nf} {incr column} {
+        set x [expr {($column - $nf / 2.0) * $pitch}]
+        set y [expr {$column % 2 ? $source_y : $drain_y}]
+        local via1 [expr {$x - 0.1}] $via_bottom [expr {$x + 0.1}] $via_top
+        local m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $metal_top
+        local_via via2 $x $y 0.2 0.3
+    }
+    foreach {first y net} [list 0 $drain_y $drain 1 $source_y $source] {
+        set last [expr {$nf - ($nf - $first) % 2}]
+        set x1 [expr {($first - $nf / 2.0) * $pitch}]
+        set x2 [expr {($last - $nf / 2.0) * $pitch}]
+        set end [expr {$x1 == $x2 ? 0.25 : 0.15}]
+        local m3 [expr {$x1 - $end}] [expr {$y - 0.15}] [expr {$x2 + $end}] [expr {$y + 0.15}]
+        local_via via3 $x1 $y 0.2 0.3
+        pin $net $x1 $y
+    }
+
+    # take the gate over to its riser
+    set gate_y [expr {$finger / 2.0 + 0.22}]
+    set first_gate [expr {(0.5 - $nf / 2.0) * $pitch}]
+    local_via via1 $first_gate $gate_y 0.3 0.21
+    local m2 [expr {$first_gate - 0.1}] [expr {$gate_y - 0.105}] [expr {$first_gate + 0.1}] [expr {$gate_y + 0.6}]
+    set jog_y [expr {$gate_y + 0.3}]
+    local_via via2 $first_gate $jog_y 0.2 0.3
+    local m3 [expr {$first_gate - 0.1}] [expr {$jog_y - 0.15}] [expr {$gate_x + 0.1}] [expr {$jog_y + 0.15}]
+    local_via via3 $gate_x $jog_y 0.2 0.3
+    pin $gate $gate_x $jog_y
+
+    # widen the lower gate contact to the Metal1 minimum area
+    local m1 [expr {$first_gate - 0.2}] [expr {-$gate_y - 0.105}] [expr {$first_gate + 0.2}] [expr {-$gate_y + 0.105}]
+
+    # tie the ring
+    local m1 [expr {$tie_x - 0.15}] [expr {-$ring_y - 0.15}] [expr {-$ring_x + 0.08}] [expr {-$ring_y + 0.15}]
+    foreach via {via1 via2 via3} {local_via $via $tie_x -$ring_y 0.3 0.3}
+    foreach layer {m2 m3} {
+        local $layer [expr {$tie_x - 0.45}] [expr {-$ring_y - 0.15}] [expr {$tie_x + 0.15}] [expr {-$ring_y + 0.15}]
+    }
+    pin $bulk $tie_x -$ring_y
+
+    if {$device eq "sg13_hv_pmos"} {
+        lassign $well well_left well_bottom well_right well_top
+        guard_ring [expr {$well_left - 1.0}] [expr {$well_bottom - 1.0}] \
+            [expr {$well_right + 1.0}] [expr {$well_top + 1.0}]
+    }
+}
+
+# Substrate ring around a thick-oxide well, tied to VSS
+proc guard_ring {left bottom right top} {
+    foreach side [list [list $left $bottom $right [expr {$bottom + 0.3}]] \
+                      [list $left [expr {$top - 0.3}] $right $top] \
+                      [list $left $bottom [expr {$left + 0.3}] $top] \
+                      [list [expr {$right - 0.3}] $bottom $right $top]] {
+        local psc {*}$side
+    }
+    set x [expr {$left - 0.45}]
+    set y [expr {$bottom + 0.15}]
+    local m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$left + 0.3}] [expr {$y + 0.15}]
+    foreach via {via1 via2 via3} {local_via $via $x $y 0.3 0.3}
+    foreach layer {m2 m3} {
+        local $layer [expr {$x - 0.45}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+    pin VSS $x $y
+}
+
+# MIM unit; the top plate leaves on TopMetal1 through TopVia1, the bottom plate on a Metal5 tab
+proc mim_geometry {width} {
+    set cell [generated cap_cmim w $width l $width]
+    set plate [expr {$width / 2.0 + 0.6}]
+    set pad_y [expr {-$plate - 3.0}]
+    return [dict create cell $cell plate $plate pad_y $pad_y \
+        left -$plate right $plate low [expr {$pad_y - 1.4}] high $plate]
+}
+
+proc mim {name width nets} {
+    set shape [mim_geometry $width]
+    dict with shape {}
+    lassign $nets top_net bottom_net
+    place $cell
+
+    set x [expr {-$width / 4.0}]
+    local m5 [expr {$x - 0.5}] [expr {-$plate - 1.2}] [expr {$x + 0.5}] -$plate
+    local_via via4 $x [expr {-$plate - 0.8}] 0.3 0.3
+    pin $bottom_net $x [expr {-$plate - 0.8}]
+
+    set x [expr {$width / 4.0}]
+    local m6 [expr {$x - 0.9}] $pad_y [expr {$x + 0.9}] [expr {-$width / 2.0 + 0.2}]
+    local_via m6 $x $pad_y 2.8 2.8
+    local_via via5 $x $pad_y 1.8 1.8
+    local_via via4 $x $pad_y 0.3 0.3
+    pin $top_net $x $pad_y
+}
+
+# Feed through the channel to the capacitor array
+proc feed_geometry {} {
+    return [dict create left -3.0 right 3.0 low 0.0 high 0.0]
+}
+
+proc feed {net layer} {
+    global origin_x feeds side
+    lappend feeds [list $net $layer $origin_x $side]
+}
+
+# Net names of an element in one half
+proc half_nets {nets side} {
+    global supplies
+    if {$side eq "C"} {return $nets}
+    set other [expr {$side eq "A" ? "B" : "A"}]
+    set named {}
+    foreach net $nets {
+        if {$net in $supplies || [string match PH_? $net]} {
+            lappend named $net
+        } elseif {[string index $net end] eq "~"} {
+            lappend named [string range $net 0 end-1]_$other
+        } else {
+            lappend named ${net}_$side
+        }
+    }
+    return $named
+}
+
+proc extent {element} {
+    switch [lindex $element 0] {
+        mos {return [mos_geometry {*}[lrange $element 2 5]]}
+        mim {return [mim_geometry [lindex $element 2]]}
+        feed {return [feed_geometry]}
+    }
+}
+
+proc draw {element side} {
+    set kind [lindex $element 0]
+    switch $kind {
+        mos {
+            lassign $element kind name device w l nf nets
+            mos $name $device $w $l $nf [half_nets $nets $side]
+        }
+        mim {
+            lassign $element kind name width nets
+            mim $name $width [half_nets $nets $side]
+        }
+        feed {
+            lassign $element kind net layer
+            feed [half_nets $net $side] $layer
+        }
+    }
+}
+
+# Slot keys: a net that stays inside each half shares its slot with its mirror
+proc slot_key {net} {
+    global crossing
+    if {[regexp {^(.*)_[AB]$} $net all base] && ![info exists crossing($base)]} {
+        return $base
+    }
+    return $net
+}
+
+foreach element [concat $half $common] {
+    foreach net [lindex $element end] {
+        if {[string index $net end] eq "~"} {set crossing([string range $net 0 end-1]) 1}
+    }
+}
+foreach element $common {
+    foreach net [lindex $element end] {
+        if {[regexp {^(.*)_[AB]$} $net all base]} {set crossing($base) 1}
+    }
+}
+
+
+# Cut a list of elements into rows at each row mark, or where a row would pass row_length;
+# each entry is {element row origin}
+proc plan_rows {elements first_row start row_length} {
+    global element_gap
+    set plan {}
+    set row $first_row
+    set cursor $start
+    foreach element $elements {
+        if {$element eq "row"} {
+            incr row
+            set cursor $start
+            continue
+        }
+        set shape [extent $element]
+        set width [expr {[dict get $shape right] - [dict get $shape left]}]
+        if {$cursor > $start && $cursor + $width > $start + $row_length} {
+            incr row
+            set cursor $start
+        }
+        lappend plan [list $element $row [expr {$cursor - [dict get $shape left]}]]
+        set cursor [expr {$cursor + $width + $element_gap}]
+    }
+    return $plan
+}
+
+# Draw planned rows; a row runs outward from the spine when even and back when odd,
+# and side A is the mirror image of side B
+proc draw_rows {plan sides} {
+    global origin_x origin_y mirror row side row_base row_end
+    foreach entry $plan {
+        lassign $entry element row position
+        set shape [extent $element]
+        foreach side $sides {
+            set mirror [expr {$side eq "A" ? -1 : 1}]
+            set along $position
+            if {$row % 2 && $side ne "C"} {
+                set along [expr {$row_end($row) - $position}]
+                set mirror [expr {-$mirror}]
+            }
+            set origin_x [expr {($side eq "A" ? -1 : 1) * $along}]
+            set origin_y [expr {$row_base($row) - [dict get $shape low]}]
+            draw $element $side
+        }
+    }
+}
+
+proc element_high {element} {
+    set shape [extent $element]
+    return [expr {[dict get $shape high] - [dict get $shape low]}]
+}
+
+# Halves mirrored about the spine, folded into rows; shared devices on the last row
+set start [expr {$spine_width / 2.0 + $fold_width}]
+set half_plan [plan_rows $half 0 $start $row_length]
+set rows [expr {[lindex $half_plan end 1] + 1}]
+set common_width 0.0
+foreach element $common {
+    set shape [extent $element]
+    set common_width [expr {$common_width + [dict get $shape right] - [dict get $shape left] + $element_gap}]
+}
+set common_plan [plan_rows $common $rows [expr {-$common_width / 2.0}] $common_width]
+set last_row [lindex $common_plan end 1]
+
+# Row ends and heights
+for {set r 0} {$r <= $last_row} {incr r} {
+    set row_end($r) $start
+    set row_high($r) 0.0
+    set row_base($r) 0.0
+}
+foreach entry [concat $half_plan $common_plan] {
+    lassign $entry element r position
+    set shape [extent $element]
+    set row_end($r) [expr {max($row_end($r), $position + [dict get $shape right])}]
+    set row_high($r) [expr {max($row_high($r), [element_high $element])}]
+}
+foreach entry $half_plan {
+    lassign $entry element r position
+    set shape [extent $element]
+    if {$r % 2} {set row_end($r) [expr {max($row_end($r), $position - [dict get $shape left])}]}
+}
+set outer $start
+for {set r 0} {$r < $rows} {incr r} {set outer [expr {max($outer, $row_end($r))}]}
+for {set r 0} {$r < $rows} {incr r} {
+    if {$r % 2} {set row_end($r) [expr {$outer + $start}]}
+}
+
+# Find every terminal once without drawing, for the channels
+set dry 1
+set pins {}
+set feeds {}
+draw_rows $half_plan {A B}
+draw_rows $common_plan C
+lappend feeds [list VOUT spine 0.0 C]
+set dry 0
+
+# Rows that each net reaches, and the folds that join them at the row ends
+set reaches {}
+foreach item $pins {
+    lassign $item net x y r item_side
+    lappend reaches [list $net $x $r $item_side]
+}
+foreach item $feeds {
+    lassign $item net layer x item_side
+    lappend reaches [list $net $x 0 $item_side]
+}
+foreach item $reaches {
+    lassign $item net x r item_side
+    lappend rows_of($net) $r
+    if {$item_side ne "C"} {set folded($net,$item_side) 1}
+}
+# A fold into the shared row goes round the outer end, clear of the shared devices.
+# Inner folds never meet, so each starts again at the spine.
+set fold_cursor(outer) [expr {$outer + 1.0}]
+for {set r 0} {$r < $last_row} {incr r} {
+    set fold_end($r) outer
+    if {$r % 2 && $r < $rows - 1} {
+        set fold_end($r) $r
+        set fold_cursor($r) [expr {$spine_width / 2.0 + 1.0}]
+    }
+}
+set folds {}
+foreach net [lsort [array names rows_of]] {
+    set sorted [lsort -integer $rows_of($net)]
+    set low_row [lindex $sorted 0]
+    set high_row [lindex $sorted end]
+    for {set r $low_row} {$r < $high_row} {incr r} {
+        set width [expr {[slot_key $net] in $wide ? 1.0 : 0.3}]
+        set end $fold_end($r)
+        set x [expr {$fold_cursor($end) + $width / 2.0}]
+        set fold_cursor($end) [expr {$fold_cursor($end) + $width + 0.6}]
+        foreach fold_side {A B} {
+            if {![info exists folded($net,$fold_side)]} continue
+            set signed [expr {$fold_side eq "A" ? -$x : $x}]
+            lappend folds [list $net $r $signed $width]
+            lappend reaches [list $net $signed $r $fold_side] [list $net $signed [expr {$r + 1}] $fold_side]
+        }
+    }
+}
+for {set r 1} {$r < $rows - 1} {incr r 2} {
+    if {$fold_cursor($r) > $start} {
+        error "the inner folds need [expr {$fold_cursor($r)}] um, more than the $start um left"
+    }
+}
+
+# Channel of each row: signal nets packed into slots by their extent, nearest the row first,
+# then the supplies and plates on wide slots
+proc overlaps {intervals taken} {
+    foreach interval $intervals {
+        lassign $interval low high
+        foreach other $taken {
+            lassign $other other_low other_high
+            if {$low < $other_high + 1.0 && $other_low < $high + 1.0} {return 1}
+        }
+    }
+    return 0
+}
+
+foreach item $reaches {
+    lassign $item net x r
+    if {[info exists extent_of($r,$net)]} {
+        lassign $extent_of($r,$net) low high
+        set extent_of($r,$net) [list [expr {min($low, $x - 1.0)}] [expr {max($high, $x + 1.0)}]]
+    } else {
+        set extent_of($r,$net) [list [expr {$x - 1.0}] [expr {$x + 1.0}]]
+    }
+    set key [slot_key $net]
+    if {![info exists nets_of($r,$key)] || $net ni $nets_of($r,$key)} {lappend nets_of($r,$key) $net}
+}
+
+set slot_count 0
+for {set r 0} {$r <= $last_row} {incr r} {
+    set signals {}
+    set wides {}
+    foreach name [array names nets_of $r,*] {
+        set key [lindex [split $name ,] 1]
+        if {$key in $wide || $key in $apart} {
+            lappend wides $key
+            continue
+        }
+        set intervals {}
+        foreach net $nets_of($name) {lappend intervals $extent_of($r,$net)}
+        lappend signals [list [lindex [lsort -real -index 0 $intervals] 0 0] $key $intervals]
+    }
+    set slots {}
+    foreach entry [lsort -real -index 0 $signals] {
+        lassign $entry first key intervals
+        set slot 0
+        while {$slot < [llength $slots] && [overlaps $intervals [lindex $slots $slot]]} {incr slot}
+        if {$slot == [llength $slots]} {lappend slots {}}
+        lset slots $slot [concat [lindex $slots $slot] $intervals]
+        set track_y($r,$key) [expr {-2.0 - 0.15 - 1.2 * $slot}]
+        set track_width($r,$key) 0.3
+    }
+    set depth [expr {2.0 + 1.2 * [llength $slots]}]
+
+    # Swinging nets that span rows keep a wider space, so they couple less into the logic.
+    foreach key $apart {
+        if {$key ni $wides} continue
+        set track_y($r,$key) [expr {-$depth - 1.0}]
+        set track_width($r,$key) 0.3
+        set depth [expr {$depth + 2.0}]
+    }
+    foreach key $wide {
+        if {$key ni $wides} continue
+        set track_y($r,$key) [expr {-$depth - 0.8}]
+        set track_width($r,$key) 1.6
+        set depth [expr {$depth + 2.05}]
+    }
+    set channel_depth($r) [expr {$depth + 1.0}]
+    incr slot_count [llength $slots]
+}
+
+# Stack the rows: the plate buses over the array, then each channel under its row
+set base [expr {$array_top + 20.0}]
+for {set r 0} {$r <= $last_row} {incr r} {
+    set row_base($r) [expr {$base + $channel_depth($r)}]
+    foreach name [array names track_y $r,*] {
+        set track_y($name) [expr {$track_y($name) + $row_base($r)}]
+    }
+    set base [expr {$row_base($r) + $row_high($r) + 1.0}]
+}
+
+# Capacitor array, columns interleaved A B A B, two units high
+
+set unit_half [expr {$unit_width / 2.0 + 0.6}]
+set upper_y [expr {$array_top - $unit_half}]
+set lower_y [expr {$upper_y - $unit_pitch}]
+set array_bottom [expr {$lower_y - $unit_half}]
+set bus_y(BOT_A) [expr {$array_top + 3.0}]
+set bus_y(BOT_B) [expr {$array_top + 6.0}]
+set bus_y(TOP_A) [expr {$array_top + 10.5}]
+set bus_y(TOP_B) [expr {$array_top + 16.5}]
+set unit [generated cap_cmim w $unit_width l $unit_width]
+set columns {}
+set origin_y 0
+set mirror 1
+for {set column 0} {$column < 4} {incr column} {
+    set side [lindex {A B A B} $column]
+    set x [expr {($column - 1.5) * $unit_pitch + ($column < 2 ? -1 : 1) * ($array_gap - 3.0) / 2.0}]
+    lappend columns [list $side $x]
+    foreach y [list $upper_y $lower_y] {
+        set origin_x $x
+        set origin_y $y
+        place $unit
+    }
+    set origin_x 0
+    set origin_y 0
+
+    # bridge the two units of the column
+    set inner [expr {$unit_width / 2.0 - 0.2}]
+    rect m6 [expr {$x + 10.5}] [expr {$lower_y + $inner}] [expr {$x + 13.5}] [expr {$upper_y - $inner}]
+    rect m5 [expr {$x - 13.5}] [expr {$lower_y + $unit_half}] [expr {$x - 10.5}] [expr {$upper_y - $unit_half}]
+
+    # stubs up to the plate buses
+    rect m6 [expr {$x + 10.5}] [expr {$upper_y + $inner}] [expr {$x + 13.5}] [expr {$bus_y(TOP_$side) + 1.5}]
+    rect via6 [expr {$x + 11.0}] [expr {$bus_y(TOP_$side) - 1.0}] [expr {$x + 13.0}] [expr {$bus_y(TOP_$side) + 1.0}]
+    rect m5 [expr {$x - 13.5}] $array_top [expr {$x - 10.5}] [expr {$bus_y(BOT_$side) + 1.0}]
+    rect via4 [expr {$x - 13.3}] [expr {$bus_y(BOT_$side) - 0.8}] [expr {$x - 10.7}] [expr {$bus_y(BOT_$side) + 0.8}]
+}
+foreach side {A B} {
+    set xs {}
+    foreach column $columns {
+        if {[lindex $column 0] eq $side} {lappend xs [lindex $column 1]}
+    }
+    set x1 [expr {[lindex $xs 0] - 14.0}]
+    set x2 [expr {[lindex $xs end] + 14.0}]
+    rect m4 $x1 [expr {$bus_y(BOT_$side) - 1.0}] $x2 [expr {$bus_y(BOT_$side) + 1.0}]
+    rect m7 $x1 [expr {$bus_y(TOP_$side) - 1.5}] $x2 [expr {$bus_y(TOP_$side) + 1.5}]
+}
+
+# Draw the rows
+set pins {}
+set feeds {}
+draw_rows $half_plan {A B}
+draw_rows $common_plan C
+lappend feeds [list VOUT spine 0.0 C]
+
+# Tracks
+foreach name [array names extent_of] {
+    lassign [split $name ,] r net
+    set key [slot_key $net]
+    lassign $extent_of($name) low high
+    set half_width [expr {$track_width($r,$key) / 2.0}]
+    rect m3 $low [expr {$track_y($r,$key) - $half_width}] $high [expr {$track_y($r,$key) + $half_width}]
+    if {![info exists track_left($net)] || $low < [lindex $track_left($net) 0]} {
+        set track_left($net) [list $low $track_y($r,$key)]
+    }
+}
+
+# Risers from every terminal down to its track
+foreach item $pins {
+    lassign $item net x y r
+    set track $track_y($r,[slot_key $net])
+    rect m4 [expr {$x - 0.1}] [expr {$track - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via3 [expr {$x - 0.1}] [expr {$track - 0.15}] [expr {$x + 0.1}] [expr {$track + 0.15}]
+}
+
+# Folds between the channels of consecutive rows
+foreach item $folds {
+    lassign $item net r x width
+    set key [slot_key $net]
+    set bottom $track_y($r,$key)
+    set top $track_y([expr {$r + 1}],$key)
+    set half_width [expr {$width / 2.0}]
+    rect m4 [expr {$x - $half_width}] [expr {$bottom - 0.15}] [expr {$x + $half_width}] [expr {$top + 0.15}]
+    foreach y [list $bottom $top] {
+        rect via3 [expr {$x - $half_width}] [expr {$y - 0.15}] [expr {$x + $half_width}] [expr {$y + 0.15}]
+    }
+}
+
+# Feeds down to the plate buses and the spine
+foreach item $feeds {
+    lassign $item net layer x
+    set y $track_y(0,[slot_key $net])
+    rect via3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    switch $layer {
+        m6 - spine {
+            rect via5 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+            if {$layer eq "spine"} {
+                set spine [expr {$spine_width / 2.0}]
+                rect m6 -$spine $array_bottom $spine [expr {$y + 1.5}]
+            } else {
+                rect m6 [expr {$x - 1.5}] [expr {$bus_y($net) - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
+                rect via6 [expr {$x - 1.0}] [expr {$bus_y($net) - 1.0}] [expr {$x + 1.0}] [expr {$bus_y($net) + 1.0}]
+            }
+        }
+        m5 {
+            rect m5 [expr {$x - 1.5}] [expr {$bus_y($net) - 1.0}] [expr {$x + 1.5}] [expr {$y + 0.8}]
+            rect via4 [expr {$x - 1.3}] [expr {$bus_y($net) - 0.8}] [expr {$x + 1.3}] [expr {$bus_y($net) + 0.8}]
+        }
+    }
+}
+
+# Ports on their tracks, the output on the spine
+set index 0
+foreach port {VDD VSS VOUT PH_A PH_B} {
+    incr index
+    if {$port eq "VOUT"} {
+        set x 0.0
+        set y [expr {$array_bottom + 1.0}]
+        set layer m6
+    } else {
+        lassign $track_left($port) x y
+        set x [expr {$x + 0.5}]
+        set layer m3
+    }
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $port c $layer
+    port make $index
+}
+
+# Write the views
+select top cell
+puts "pump_core: [llength $pins] terminals, [expr {$last_row + 1}] rows, $slot_count signal slots, [llength $folds] folds, box [box values]"
+file mkdir $out
+cd $out
+writeall force
+gds write pump_core.gds
+quit -noprompt

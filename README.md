@@ -53,7 +53,8 @@ The project needs these tools on the PATH:
 | xschem | netlists the leaf cells with the kit's xschemrc |
 | netgen | `make compare` only |
 | ngspice (with OSDI) | runs every bench |
-| Python 3 with numpy, scipy and pytest | measurements and tests |
+| Python 3 with numpy, scipy, pytest and the klayout module | measurements, tests, the own rule scripts and the layout picture |
+| Magic and netgen | draw the pump core with the kit's device generators, and extract and match it (through `signoff`) |
 
 The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh machine two commands do all of the set-up and the work:
 
@@ -61,8 +62,11 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 |---|---|
 | `make regulation` | installs the Python packages, builds the netlists and runs the regulation bench at the typical corner with 0, 100 and 200 uA (about 15 minutes on three cores) |
 | `make test` | installs the Python packages, builds the netlists and runs the tests of the measurements |
+| `make layout` | draws the pump core from `layout/pump_core.tcl` into `build/layout/pump_core.mag` and `.gds` (a few seconds) |
+| `make rules` | runs the own LU.b and wide-line spacing scripts on the drawn core |
+| `make picture` | redraws `doc/pump_core_layout.png` from the built GDS |
 
-`.ci/run` installs the missing tools, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It took 50 minutes on 8 cores.
+`.ci/run` installs the missing tools, builds the drawn core, runs `make rules` and `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It took 50 minutes on 8 cores.
 
 ## Design
 
@@ -71,7 +75,11 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 | clock_gen | xschem | gates CLK in power-down, makes the comparator's sample pulse on both edges, advances the pump phase while FIRE is high |
 | comparator | xschem | StrongARM with an NMOS input pair and a return-to-zero output, held in reset while SAMPLE is low |
 | control | xschem | FIRE, DISCHARGE and PRECHARGE from DECIDE, TEST and PD |
+<<<<<<< HEAD
 | pump_core | xschem | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches on a well rail above every top plate, a driver rail fed by a slice of each half, and local break-before-make ordering |
+=======
+| pump_core | xschem, Magic | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches and local break-before-make ordering |
+>>>>>>> 57515faf8e2892a775c93f70d05bee1d0ccbdaeb
 | divider | xschem | rhigh divider with MIM speed-up capacitors, and equal MIM unit cells on VREF |
 | reservoir | xschem | 380 pF output capacitor, hv discharge switch and hv precharge PMOS on a switched n-well |
 | doubler | SPICE | top level that connects the leaves |
@@ -79,6 +87,24 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 clock_gen, comparator, control, divider and reservoir are drawn in xschem, and their committed schematics are the source: devices joined by wires, grouped by function, with the reason for each size beside its device. Repeated logic is placed from small drawn gate cells under `cells/gates/` (inv, nand2, nor2, nor3, aoi22, tgate, lshift_up), whose transistor sizes are symbol parameters. pump_core is still generated from its device list under `cells/src/` by `tools/draw_schematic.py` (`make schematics`) until it is redrawn.
 
 xschem builds the netlists that the benches use (`make netlists`): `build/netlist/CELL.spice` holds the cell's own subcircuit, and `build/netlist/gates/` one file a gate, which the sign-off configuration includes once in every deck. `make compare OLD=folder` flattens each cell and compares it device by device with earlier netlists in netgen, to show that a redraw left the circuit unchanged.
+
+## Pump core layout
+
+![Drawn pump core](doc/pump_core_layout.png)
+
+The pump core is drawn by `layout/pump_core.tcl`, a Magic script that uses the kit's own generators for every transistor and MIM unit. The eight flying-capacitor units sit at the bottom in four columns (A B A B), two units high. Above them the two halves are mirror images about the VOUT spine, each folded into five rows, and the shared devices (well-rail selector, power-down detect and the 2 pF rail capacitor) take the top row. Each row has a routing channel below it, with one Metal3 track for each net and a Metal4 riser from every terminal. Each thick-oxide PMOS well has its own substrate guard ring.
+
+To add or remove a device in a half, you edit its line in the list `half` of the script (or `common` for a shared device). A `{row}` line starts a new row. The tracks, risers and row ends are derived from the list, so nothing else needs to change. The device list in `cells/src/pump_core.cir` must change with it, because LVS compares the two.
+
+`signoff run signoff/pump_core.toml` signs off the core alone: KLayout DRC, LVS with Magic and netgen, capacitance extraction, the planted layout fault, and the delivery row of the pump bench on the extracted core at all three corners. In `signoff/doubler.toml` the core has its layout key, so every row of the doubler simulates the extracted core.
+
+| Figure | Value |
+|---|---|
+| Area | 107,200 um2 (278 by 386 um) |
+| Extracted wiring | 2.46 pF, capacitance only |
+| Pump delivery into 1.8 V at slow, extracted (schematic) | 308 uA (366 uA) |
+| Charging plate below VDD at slow, extracted (schematic) | 79 mV (5.2 mV) |
+| LU.b and wide-line spacing violations | 0 |
 
 ## Testbenches
 

@@ -111,3 +111,39 @@ The drive took three attempts, each run with the pump bench at slow, tt and fast
 ## Accuracy
 
 **Comparator offset near the whole mismatch budget.** With the cells redrawn, the netlist order changed and so did the fixed-seed draws. The 10-seed comparator_offset run at tt then gave a sigma of 7.72 mV at VFB, about 46 mV (3 sigma) at VOUT, more than the 42 mV of the first run and more than the budget. The input pair went from 3 to 4 um2 (4 um / 1 um, dummies 2 um / 2 um to keep the channel-charge cancellation) and the latch NMOS from 3 to 4.5 um wide. The same run gives 7.17 mV. An 8 um2 pair gave 4.63 mV but made 9 wrong decisions at slow and drew 33 uA at tt, so it was not kept. The comparator bench gives a decision of 1.51 ns at slow and 21.3 uA at tt (16.9 uA before).
+
+## Pump core layout
+
+The drawn core is built by `make layout` from its Magic script and signed off alone by `signoff run signoff/pump_core.toml`. The figures below come from the pump bench at slow (ss, 1.08 V, -40 C, output held at 1.8 V).
+
+**Magic crashed while sizing the generated devices.** The script first loaded each generated cell to read its bounding box and then loaded the top cell again. After a few devices the edit cell became a descendant of a generated cell, and the next box went out of bounds and crashed Magic. Each size is now read from a temporary instance in the top cell, which is deleted at once.
+
+**pSD findings at the gate ends.** With the gate contact drawn on top only, the generator moved the pSD edge to 0.22 um from the bottom end of every gate, and the KLayout deck reported pSD.i and pSD.j on each transistor. Both gate contacts are drawn again, the generator's own vias are switched off, and the script places its own Via1 columns so that Metal2 stays clear of the gate contact rows.
+
+**Small Metal2 and Metal3 areas.** The via stacks that tie each guard ring to its riser were 0.3 um squares, under the 0.144 um2 minimum of Metal2 and Metal3. Their pads are now 0.6 by 0.3 um. The same pass moved the gate Via2 up its Metal2 pad, which had come within 0.17 um of the source and drain columns, widened the lower gate contact to the Metal1 minimum area and gave the Via1 columns their Metal2 end cap.
+
+**TopVia1 enclosure and TopMetal spacing.** TopMetal1 must enclose TopVia1 by 0.42 um, so every TopVia1 has its own 2.8 um pad. The bootstrap capacitor's top-plate pad sat 1.0 um below its plate, which is a notch under the 1.64 um TopMetal1 rule, and was moved 1 um further down. The two TopMetal2 plate buses are 6 um apart to keep the 2.0 um TopMetal2 space.
+
+**LVS refused the estimated wire loads.** The device list held five ideal capacitors that stood for the wiring before the layout existed. LVS fails on ideal elements, and the extracted core carries these loads itself, so they were removed.
+
+**The pump bench probed the output switches by name.** The extracted core renumbers its devices, so `@n.xdut.xmpo_a...[ids]` had no vector and the write failed. The bench now drives a replica of each output PMOS from the core's own nets (VOUT, GP, TOP and VMAX) and probes the replica's channel current, which is the same quantity. A first attempt read the replica's drain terminal current instead, which includes the gate-drain charge and gave 0.26% of reverse charge against 8e-9% from the channel current.
+
+**The extracted core delivered -110 uA.** The first layout placed each half in one row of 400 um with one channel slot for every net. Logic nets carried 40 to 60 fF of wiring, the gate-drive chain ran twice as slow as on the schematic, the kick came after the end of the charge phase and the bootstrap gates never charged up. The halves were reordered by signal flow and the channel was packed by net extent (9 slots instead of 43), which brought the logic nets to 12 to 18 fF, the delivery to 307 uA and the charging plate to 81 mV below VDD.
+
+**Folding the halves cost delivery.** The one-row core measured 815 by 205 um, so each half was folded into five rows, with the rows joined by Metal4 folds at the row ends. The first fold gave 229 to 258 uA, because GP, K, PH and PHB now ran beside the logic tracks of every row and coupled into them (PHB had 17 fF to GP alone). These nets have their own slots with 1.7 um of space, which gave 295 uA. The logic tracks coupled into each other as well, so their pitch went from 0.75 to 1.2 um, and the folded core now delivers 308 uA with the charging plate 79 mV below VDD, on 107,000 um2. A pitch of 1.6 um gained only 0.4 uA more.
+
+**Folds crossed the shared devices.** A fold from the last half row into the row of shared devices at the spine end ran under the risers of those devices, and two folds that met in one channel at the outer end shared an x position. Folds into the shared row now go round the outer end, and all outer folds take their own positions. The shared row is never split, because a split would leave its nets without a fold (PDI was open in LVS).
+
+**The charging plate is 79 mV short at slow.** The extracted wiring adds 10 to 18 fF to each net of the gate-drive chain, and at slow the kick (K) rises 7.1 ns after the phase edge instead of 4.4 ns on the schematic. The charge switch then conducts for about 3 ns of the 10 ns phase. The pump still delivers 308 uA (250 uA needed), but the charging plate ends 79 mV below VDD against the 20 mV row, which stays open for the gate-drive rework. The weakest stages are the 0.5 um NMOS of the request gates (GPON switches 0.77 ns after the edge against 0.24 ns) and the level shifters with 0.5 um pull-ups (LSGN takes 1.7 ns against 1.0 ns).
+
+The pump bench of `signoff/doubler.toml` at slow was run on both netlists with `signoff sim signoff/doubler.toml pump --corner slow`, once as configured (extracted core) and once with `--schematic`. The time is that of one ngspice run at 1.8 V on one thread.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| delivered_ua, output at 1.8 V | 365.78 | 308.33 |
+| shortfall_mv, output at 1.8 V | 5.22 | 79.13 |
+| reverse_pct, output at 1.8 V | 8.0e-9 | 7.5e-9 |
+| delivered_ua, output at 1.1 V | -22.10 | -12.47 |
+| ngspice time | 7.6 s | 16.6 s |
+
+The extracted netlist adds 458 wiring capacitors to the core's 136 devices. The closed loop also regulates on the extracted core. With the earlier track pitch of 0.75 um (295 uA at slow), the regulation bench at tt with 100 uA gave 1.8055 V (1.8062 V on the schematic) with 18.7 mV of ripple, and 1.7677 to 1.8521 V for the mean and 3 sigma of its 10 mismatch samples.
