@@ -1,9 +1,11 @@
 * Pump core bench
-.param vhold=1.8
+.param vhold=1.8 above_vdd=-1 below_2vdd=-1
 Vdd vdd 0 {vdd}
 
-* output held at vhold on its reservoir
-Vhold hold 0 {vhold}
+* output held on its reservoir, at vhold or at an offset from VDD or 2VDD where one is given
+.param vset={vhold} over_vdd={above_vdd} under_2vdd={below_2vdd}
+.param vheld={over_vdd >= 0 ? vdd+over_vdd : (under_2vdd >= 0 ? 2*vdd-under_2vdd : vset)}
+Vhold hold 0 {vheld}
 Rhold vout hold 2
 Cres vout 0 380p
 
@@ -30,7 +32,7 @@ Xrep_b rdrain_b rgate_b rsource_b rwell_b sg13_hv_pmos w=80u l=0.45u ng=16
 
 * The figures are taken over the last 200 ns, because at the slow corner the
 * driver and well rails take up to 250 ns to come up from the operating point.
-.ic v(vout)={vhold}
+.ic v(vout)={vheld}
 .tran 100p 500n
 .control
 set num_threads=1

@@ -1,9 +1,11 @@
 * Pump core start from discharged drive rails
-.param vhold=1.8
+.param vhold=1.8 above_vdd=-1 below_2vdd=-1
 Vdd vdd 0 {vdd}
 
-* output held at vhold on its reservoir
-Vhold hold 0 {vhold}
+* output held on its reservoir, at vhold or at an offset from VDD or 2VDD where one is given
+.param vset={vhold} over_vdd={above_vdd} under_2vdd={below_2vdd}
+.param vheld={over_vdd >= 0 ? vdd+over_vdd : (under_2vdd >= 0 ? 2*vdd-under_2vdd : vset)}
+Vhold hold 0 {vheld}
 Rhold vout hold 2
 Cres vout 0 380p
 
@@ -31,7 +33,7 @@ Xrep_b rdrain_b rgate_b rsource_b rwell_b sg13_hv_pmos w=80u l=0.45u ng=16
 * Start with both bootstrap nodes and both drive rails at 0 V. The figures are
 * taken over the last 200 ns, because from this state the rails take up to
 * 400 ns to come up at the slow corner.
-.ic v(vout)={vhold} v(xdut.gn_a)=0 v(xdut.gn_b)=0 v(xdut.vaux)=0 v(xdut.vw)=0
+.ic v(vout)={vheld} v(xdut.gn_a)=0 v(xdut.gn_b)=0 v(xdut.vaux)=0 v(xdut.vw)=0
 .tran 100p 800n
 .control
 set num_threads=1
