@@ -42,7 +42,7 @@ save v(xdut.top_a) v(xdut.top_b) v(xdut.xs_a) v(xdut.xs_b) v(xdut.xa) v(xdut.xb)
 save v(xdut.gn_a) v(xdut.gn_b) v(xdut.k_a) v(xdut.k_b) v(xdut.kd_a) v(xdut.kd_b) v(xdut.gp_a) v(xdut.gp_b) v(xdut.gpd_a) v(xdut.gpd_b)
 save v(xdut.lsg_a) v(xdut.lsg_b) v(xdut.lsgn_a) v(xdut.lsgn_b) v(xdut.lsk_a) v(xdut.lsk_b) v(xdut.lskn_a) v(xdut.lskn_b)
 save v(xdut.gpon_a) v(xdut.gpon_b) v(xdut.gponb_a) v(xdut.gponb_b) v(xdut.kon_a) v(xdut.kon_b) v(xdut.konb_a) v(xdut.konb_b)
-save v(xdut.sg_a) v(xdut.sg_b) v(xdut.sk_a) v(xdut.sk_b)
+save v(xdut.sg_a) v(xdut.sg_b) v(xdut.sk_a) v(xdut.sk_b) v(xdut.ko1_a) v(xdut.ko1_b) v(xdut.nr_a) v(xdut.nr_b)
 run
 write pump_start.raw
 .endc

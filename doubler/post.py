@@ -97,8 +97,8 @@ def powerdown(vectors):
     yield "idd_ua", 1e6 * measure.periodic_mean(t, -vdd_current, rises, 1e-6)
 
 
-def hv_devices(folder, cell="pump_core"):
-    """Name and terminal nodes (d, g, s, b) of every sg13_hv device of cell in the netlists a run includes."""
+def devices(folder, family="sg13_hv_", cell="pump_core"):
+    """Model and terminal nodes (d, g, s, b) of every MOS device of one family in cell, from the netlists a run includes."""
     listing = Path(folder) / "cells.spice"
     try:
         files = [Path(folder) / path for path in re.findall(r'^\.include\s+"?([^"\s]+)"?', listing.read_text(), re.M)]
@@ -107,18 +107,18 @@ def hv_devices(folder, cell="pump_core"):
         raise MeasureError(f"cannot read the netlists of the run: {error}") from error
 
     # keep the devices between .subckt cell and its .ends
-    devices, inside = [], False
+    found, inside = [], False
     for line in lines:
         words = line.split()
         if words[:2] == [".subckt", cell]:
             inside = True
         elif inside and words[:1] == [".ends"]:
             break
-        elif inside and len(words) >= 6 and words[0][0] in "Xx" and words[5].startswith("sg13_hv_"):
-            devices.append((words[0], [node.lower() for node in words[1:5]]))
-    if not devices:
-        raise MeasureError(f"no sg13_hv device found in {cell}")
-    return devices
+        elif inside and len(words) >= 6 and words[0][0] in "Xx" and words[5].startswith(family):
+            found.append((words[5], [node.lower() for node in words[1:5]]))
+    if not found:
+        raise MeasureError(f"no {family} device found in {cell}")
+    return found
 
 
 def node_wave(vectors, node):
@@ -157,7 +157,7 @@ def pump(vectors, folder=".", start=None):
 
     # largest voltage across any two terminals of a thick-oxide device
     pairs = []
-    for name, nodes in hv_devices(folder):
+    for _, nodes in devices(folder):
         waves = [node_wave(vectors, node) for node in nodes]
         pairs += [measure.maximum(t, np.abs(a - b), start, end) for a, b in combinations(waves, 2)]
     yield "hv_max_v", measure.worst(pairs, "device terminal pair")
@@ -177,7 +177,39 @@ def pump_start(vectors, folder="."):
     return pump(vectors, folder, PUMP_RESTART)
 
 
-BENCHES = {bench.__name__: bench for bench in (regulation, wake, startup, step, testmode, powerdown, pump, pump_start)}
+def forward_bias(vectors, nodes, pmos):
+    """Largest forward voltage of the drain and source junctions of one device over the run."""
+    t = vectors["time"]
+    drain, _, source, body = (node_wave(vectors, node) for node in nodes)
+    sign = 1 if pmos else -1
+    return max(measure.maximum(t, sign * (side - body), t[0], t[-1]) for side in (drain, source))
+
+
+def pump_powerup(vectors, folder="."):
+    t, vdd, pha, gn_a, gn_b = need(vectors, "time", "v(vdd)", "v(pha)", "v(xdut.gn_a)", "v(xdut.gn_b)")
+    release = measure.logic_edges(t, pha, vdd, "rise")
+    if len(release) == 0:
+        raise MeasureError("the phases never start")
+    end = t[-1]
+
+    # every source and drain junction, through the ramp, power-down and release
+    junctions = [forward_bias(vectors, nodes, "pmos" in model)
+                 for family in ("sg13_hv_", "sg13_lv_") for model, nodes in devices(folder, family)]
+    yield "junction_fwd_v", measure.worst(junctions, "junction")
+
+    # bootstrap nodes below VDD once the phases run
+    yield "gn_low_v", max(measure.maximum(t, vdd - gn, release[0], end) for gn in (gn_a, gn_b))
+
+    # largest voltage across any two terminals of a thin-oxide device
+    pairs = []
+    for _, nodes in devices(folder, "sg13_lv_"):
+        waves = [node_wave(vectors, node) for node in nodes]
+        pairs += [measure.maximum(t, np.abs(a - b), t[0], end) for a, b in combinations(waves, 2)]
+    yield "lv_max_v", measure.worst(pairs, "device terminal pair")
+
+
+BENCHES = {bench.__name__: bench for bench in (regulation, wake, startup, step, testmode, powerdown, pump, pump_start,
+                                               pump_powerup)}
 
 
 def number(value):
@@ -203,7 +235,7 @@ def main(argv=None):
         print(f"post {args.bench}: {len(vectors)} vectors of {points} points from {path}", file=sys.stderr)
 
         # print each figure as soon as it is known
-        pumps = ("pump", "pump_start")
+        pumps = ("pump", "pump_start", "pump_powerup")
         figures = BENCHES[args.bench](vectors, folder) if args.bench in pumps else BENCHES[args.bench](vectors)
         for name, value in figures:
             if not math.isfinite(value):

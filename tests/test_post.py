@@ -349,3 +349,59 @@ def test_command_line_uses_signoff_dir(tmp_path):
                             capture_output=True, text=True, timeout=60)
     print(result.stderr.strip())
     assert result.returncode == 1 and result.stdout == ""
+
+
+def powerup_run(top_over_well, bot_dip, gn_dips, bot_kick, b2_kick):
+    """100 ns at 1.2 V, the phases running from 50 ns, with pulses of known height on a quiet pump core."""
+    t = np.linspace(0, 100e-9, 10001)
+    flat = np.ones_like(t)
+
+    # top plate over its n-well at 30 ns, bottom plate below VSS at 35 ns and over VDD at 80 ns
+    well = 2.4 * flat
+    top = 1.2 + pulses(t, [30e-9], 2e-9, 1.2 + top_over_well)
+    bot = 1.2 * (t > 40e-9) - pulses(t, [35e-9], 2e-9, bot_dip) + pulses(t, [80e-9], 2e-9, bot_kick)
+    b2 = 1.2 * (t <= 40e-9) + pulses(t, [20e-9], 2e-9, b2_kick)
+
+    # GN_B dips by 0.9 V at 20 ns, before the phases start, which must not count
+    gn_a = 2.4 - pulses(t, [60e-9], 2e-9, 1.2 + gn_dips[0])
+    gn_b = 2.4 - pulses(t, [20e-9], 2e-9, 2.1) - pulses(t, [65e-9], 2e-9, 1.2 + gn_dips[1])
+    return {"time": t, "v(vdd)": 1.2 * flat, "v(vout)": 0 * flat, "v(pha)": toggles(t, 50e-9 + 10e-9 * np.arange(5), 1.2),
+            "v(xdut.vw)": well, "v(xdut.top_a)": top, "v(xdut.gp_a)": 2.4 * flat, "v(xdut.gn_a)": gn_a,
+            "v(xdut.gn_b)": gn_b, "v(xdut.k_a)": 2.4 * flat, "v(xdut.bot_a)": bot, "v(xdut.b2_a)": b2}
+
+
+def powerup_folder(folder, vectors, netlist=CASES / "pump_core_powerup.spice"):
+    write_raw(folder / "pump_powerup.raw", vectors)
+    (folder / "cells.spice").write_text(f'.include "{netlist}"\n')
+    return folder
+
+
+@pytest.mark.parametrize("top_over_well, bot_dip, gn_dips, bot_kick, b2_kick, expected", [
+    (0.3, 0.2, (0.5, 0.4), 0.2, 0.1, (0.3, 0.5, 1.4)),
+    (0.2, 0.35, (0.4, 0.6), 0.1, 0.3, (0.35, 0.6, 1.5)),
+])
+def test_pump_powerup(tmp_path, capsys, top_over_well, bot_dip, gn_dips, bot_kick, b2_kick, expected):
+    powerup_folder(tmp_path, powerup_run(top_over_well, bot_dip, gn_dips, bot_kick, b2_kick))
+    code, found = run("pump_powerup", tmp_path, capsys)
+    assert code == 0
+    assert found["junction_fwd_v"] == pytest.approx(expected[0], abs=1e-3)
+    assert found["gn_low_v"] == pytest.approx(expected[1], abs=1e-3)
+    assert found["lv_max_v"] == pytest.approx(expected[2], abs=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["no listing", "no lv device", "no gn_b", "no phases", "nan well"])
+def test_pump_powerup_missing_input(tmp_path, capsys, damage):
+    vectors = powerup_run(0.3, 0.2, (0.5, 0.4), 0.2, 0.1)
+    if damage == "no gn_b":
+        del vectors["v(xdut.gn_b)"]
+    elif damage == "no phases":
+        vectors["v(pha)"] = np.zeros_like(vectors["time"])
+    elif damage == "nan well":
+        vectors["v(xdut.vw)"][5000] = np.nan
+    powerup_folder(tmp_path, vectors, CASES / "pump_core_hv.spice" if damage == "no lv device" else
+                   CASES / "pump_core_powerup.spice")
+    if damage == "no listing":
+        (tmp_path / "cells.spice").unlink()
+    code, found = run("pump_powerup", tmp_path, capsys)
+    assert code == 1
+    assert "lv_max_v" not in found

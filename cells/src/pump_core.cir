@@ -54,6 +54,7 @@ XMgd4_A GP_A GPD_A VAUX VAUX sg13_hv_pmos w=16u l=0.45u ng=4
 * output switch gate sense, SG high while the switch is on
 XMsg1_A SG_A GP_A VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMsg2_A SG_A GP_A VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; mid threshold, so it trips with VAUX near VDD at start
+XCsg_A SG_A VSS cap_cmim w=7u l=7u ; 75 fF holds the GP edge kick on SG within 0.1 V of the rails
 * charge switch request, KON = not PH and output switch off
 XMko1_A KON_A PH_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMko2_A KON_A SG_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -74,6 +75,7 @@ XMkd4_A K_A KD_A VAUX VAUX sg13_hv_pmos w=8u l=0.45u ng=2
 * kick sense, SK high once K is well down
 XMsk1_A SK_A K_A VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 ; strong pull-down: trips only with K well down
 XMsk2_A SK_A K_A VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
+XCsk_A SK_A VSS cap_cmim w=7u l=7u ; 75 fF holds the K edge kick on SK within 0.1 V of the rails
 * bottom-plate driver, BOT follows SK
 XMb2n_A B2_A SK_A VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XMb2p_A B2_A SK_A VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
@@ -82,7 +84,9 @@ XMb3p_A BOT_A B2_A VDD VDD sg13_lv_pmos w=112u l=0.25u ng=28 ; 36 ohm at slow; L
 * charge switch with bootstrapped gate
 XMnc_A TOP_A GN_A VDD VSS sg13_hv_nmos w=40u l=0.45u ng=8 ; charging plate 11 mV below VDD at slow with GN at 2.47 V
 XCb_A GN_A K_A cap_cmim w=12u l=12u ; kick ratio about 0.7, GN at most 2.96 V at fast
-XMnr_A GN_A K_A VDD GN_A sg13_hv_pmos w=2u l=0.45u ng=1 ; refresh to VDD while K is low, well on GN
+XMnr_A GN_A K_A VDD NR_A sg13_hv_pmos w=2u l=0.45u ng=1 ; refresh to VDD while K is low
+XMnw1_A NR_A GN_A VDD NR_A sg13_hv_pmos w=1u l=0.45u ng=1 ; refresh well to VDD while GN is kicked below it
+XMnw2_A NR_A VDD GN_A NR_A sg13_hv_pmos w=1u l=0.45u ng=1 ; and to GN while GN is kicked above VDD
 * driver slice, switched with the main plate, feeding VAUX
 XCs_A XS_A BOT_A cap_cmim w=48.3u l=48.3u ; 3.5 pF unit
 XMsn_A XS_A GN_A VDD VSS sg13_hv_nmos w=10u l=0.45u ng=2
@@ -124,6 +128,7 @@ XMgd4_B GP_B GPD_B VAUX VAUX sg13_hv_pmos w=16u l=0.45u ng=4
 * output switch gate sense, SG high while the switch is on
 XMsg1_B SG_B GP_B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMsg2_B SG_B GP_B VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; mid threshold, so it trips with VAUX near VDD at start
+XCsg_B SG_B VSS cap_cmim w=7u l=7u
 * charge switch request, KON = not PH and output switch off
 XMko1_B KON_B PH_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMko2_B KON_B SG_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -144,6 +149,7 @@ XMkd4_B K_B KD_B VAUX VAUX sg13_hv_pmos w=8u l=0.45u ng=2
 * kick sense, SK high once K is well down
 XMsk1_B SK_B K_B VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 ; strong pull-down: trips only with K well down
 XMsk2_B SK_B K_B VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
+XCsk_B SK_B VSS cap_cmim w=7u l=7u
 * bottom-plate driver, BOT follows SK
 XMb2n_B B2_B SK_B VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XMb2p_B B2_B SK_B VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
@@ -152,7 +158,9 @@ XMb3p_B BOT_B B2_B VDD VDD sg13_lv_pmos w=112u l=0.25u ng=28 ; 36 ohm at slow; L
 * charge switch with bootstrapped gate
 XMnc_B TOP_B GN_B VDD VSS sg13_hv_nmos w=40u l=0.45u ng=8 ; charging plate 11 mV below VDD at slow with GN at 2.47 V
 XCb_B GN_B K_B cap_cmim w=12u l=12u ; kick ratio about 0.7, GN at most 2.96 V at fast
-XMnr_B GN_B K_B VDD GN_B sg13_hv_pmos w=2u l=0.45u ng=1 ; refresh to VDD while K is low, well on GN
+XMnr_B GN_B K_B VDD NR_B sg13_hv_pmos w=2u l=0.45u ng=1
+XMnw1_B NR_B GN_B VDD NR_B sg13_hv_pmos w=1u l=0.45u ng=1
+XMnw2_B NR_B VDD GN_B NR_B sg13_hv_pmos w=1u l=0.45u ng=1
 * driver slice, switched with the main plate, feeding VAUX
 XCs_B XS_B BOT_B cap_cmim w=48.3u l=48.3u ; 3.5 pF unit
 XMsn_B XS_B GN_B VDD VSS sg13_hv_nmos w=10u l=0.45u ng=2

@@ -1,0 +1,25 @@
+* Pump core power-up and release
+.param vhold=0
+Vdd vdd 0 pwl(0 0 1u {vdd})
+
+* output held at vhold on its reservoir
+Vhold hold 0 {vhold}
+Rhold vout hold 2
+Cres vout 0 380p
+
+* phases low through the supply ramp, every edge from 1.2 us
+Vpha phasrc 0 pulse(0 {vdd} 1.2u 100p 100p 9.9n 20n)
+Rpha phasrc pha 200
+Vphb phbsrc 0 pulse(0 {vdd} 1.21u 100p 100p 9.9n 20n)
+Rphb phbsrc phb 200
+
+Xdut vdd 0 vout pha phb pump_core
+
+.tran 100p 1.5u
+.control
+set num_threads=1
+save all
+run
+write pump_powerup.raw
+.endc
+.end
