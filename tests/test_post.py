@@ -377,8 +377,8 @@ def powerup_folder(folder, vectors, netlist=CASES / "pump_core_powerup.spice"):
 
 
 @pytest.mark.parametrize("top_over_well, bot_dip, gn_dips, bot_kick, b2_kick, expected", [
-    (0.3, 0.2, (0.5, 0.4), 0.2, 0.1, (0.3, 0.5, 1.4)),
-    (0.2, 0.35, (0.4, 0.6), 0.1, 0.3, (0.35, 0.6, 1.5)),
+    (0.3, 0.1, (0.5, 0.4), 0.25, 0.1, (0.3, 0.5, 1.45)),
+    (0.2, 0.35, (0.4, 0.6), 0.1, 0.4, (0.35, 0.6, 1.6)),
 ])
 def test_pump_powerup(tmp_path, capsys, top_over_well, bot_dip, gn_dips, bot_kick, b2_kick, expected):
     powerup_folder(tmp_path, powerup_run(top_over_well, bot_dip, gn_dips, bot_kick, b2_kick))
