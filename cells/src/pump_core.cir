@@ -19,13 +19,15 @@ XMxd1_A XBA PHB_A VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XMxd2_A XBA PHB_A VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
 XCx_A XA XBA cap_cmim w=48.3u l=48.3u ; 3.5 pF unit, lifts VAUX to 1.4 V at slow before the VAUX logic runs
 XMxn_A XA XB VDD VSS sg13_hv_nmos w=20u l=0.45u ng=4
-XMxp_A VAUX XB XA VAUX sg13_hv_pmos w=16u l=0.45u ng=4
+XMxp_A VAUX XB XA XW sg13_hv_pmos w=16u l=0.45u ng=4 ; well on the higher plate, as VAUX lags XA by up to VDD at the first edges
+XMxw_A XW XB XA XW sg13_hv_pmos w=1u l=0.45u ng=1
 Cxa XA VSS 20f ; estimate: start doubler top-plate wiring
 XMxd1_B XBB PHB_B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XMxd2_B XBB PHB_B VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
 XCx_B XB XBB cap_cmim w=48.3u l=48.3u
 XMxn_B XB XA VDD VSS sg13_hv_nmos w=20u l=0.45u ng=4
-XMxp_B VAUX XA XB VAUX sg13_hv_pmos w=16u l=0.45u ng=4
+XMxp_B VAUX XA XB XW sg13_hv_pmos w=16u l=0.45u ng=4
+XMxw_B XW XA XB XW sg13_hv_pmos w=1u l=0.45u ng=1
 Cxb XB VSS 20f ; estimate: start doubler top-plate wiring
 * half A
 * phase inverse
