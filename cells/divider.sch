@@ -12,7 +12,7 @@ T {leg capacitors, equal so the ratio holds at the clock rate} 460 -740 0 0 0.3 
 T {wiring} 880 -260 0 0 0.3 0.3 {}
 T {reference filter, same units as VFB sees to ground} 1200 -120 0 0 0.3 0.3 {}
 T {56 kohm, 8 equal segments of 450 kohm draw 4 uA} 160 -575 0 0 0.2 0.2 {}
-T {2 um wide for rhigh matching} 160 -475 0 0 0.2 0.2 {}
+T {2 um wide for rhigh matching; the lower leg is 0.8% longer, which centres VOUT on 1.8 V against the half packet it rides above the threshold} 160 -475 0 0 0.2 0.2 {}
 T {0.5 pF unit cell} 580 -350 0 0 0.2 0.2 {}
 T {estimate: VFB route to the comparator} 920 -115 0 0 0.2 0.2 {}
 T {VFB sees four units, so does VREF} 1200 -40 0 0 0.2 0.2 {}
@@ -58,10 +58,10 @@ C {sg13g2_pr/rhigh.sym} 0 -560 0 0 {name=Ru1 w=2u l=79.4u b=0 m=1 model=rhigh bo
 C {sg13g2_pr/rhigh.sym} 0 -460 0 0 {name=Ru2 w=2u l=79.4u b=0 m=1 model=rhigh body=VSS spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 0 -360 0 0 {name=Ru3 w=2u l=79.4u b=0 m=1 model=rhigh body=VSS spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 0 -260 0 0 {name=Ru4 w=2u l=79.4u b=0 m=1 model=rhigh body=VSS spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 0 -100 0 0 {name=Rl1 w=2u l=79.4u b=0 m=1 model=rhigh body=VSS spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=Rl2 w=2u l=79.4u b=0 m=1 model=rhigh body=VSS spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 0 100 0 0 {name=Rl3 w=2u l=79.4u b=0 m=1 model=rhigh body=VSS spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=Rl4 w=2u l=79.4u b=0 m=1 model=rhigh body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 0 -100 0 0 {name=Rl1 w=2u l=80u b=0 m=1 model=rhigh body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=Rl2 w=2u l=80u b=0 m=1 model=rhigh body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 0 100 0 0 {name=Rl3 w=2u l=80u b=0 m=1 model=rhigh body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=Rl4 w=2u l=80u b=0 m=1 model=rhigh body=VSS spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 560 -400 0 0 {name=Cu1 w=18.26u l=18.26u m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 740 -400 0 0 {name=Cu2 w=18.26u l=18.26u m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 560 100 0 0 {name=Cl1 w=18.26u l=18.26u m=1 model=cap_cmim spiceprefix=X}
