@@ -64,6 +64,18 @@ The drive took three attempts, each run with the pump bench at slow, tt and fast
 
 **Start doubler in the VDD domain.** A cross-coupled doubler driven from the phases was added in parallel with the slices. With 2 pF units it started the pump from VOUT at 0.2 V and from the operating point at every held output, but not from VAUX and VW at 0 V with VOUT at 1.1 or 1.4 V at slow, where VAUX stayed at 1.03 V. Unloaded it reaches 2.1 V at slow, but only 1.46 V with 30 uA, while the stalled VAUX logic draws about 35 uA per volt of VAUX, most of it in the GP swing. With one 3.5 pF unit a half and switches twice as wide it lifts VAUX far enough, and every start in the table above succeeds. This is the committed circuit.
 
+### Power-up of the reworked drive
+
+An independent review of the reworked drive (cases D1 to D5 in the design review) found junctions forward-biased in the first transfers after a supply ramp or a power-down, bootstrap nodes kicked below VDD, and thin-oxide sense nodes kicked above 1.32 V. The pump_powerup bench ramps VDD from 0 V over 1 us with both phases low and VOUT held at vhold, starts the phases at 1.2 us and prints the largest forward voltage of any source or drain junction of pump_core (junction_fwd_v), the largest drop of a bootstrap node below VDD after release (gn_low_v) and the largest voltage across two terminals of a thin-oxide device (lv_max_v). Before the mends it gave 1.04 V, 1.04 V and 1.51 V at fast with VOUT at 0 V. Four attempts were run with it.
+
+**VW fed from the start doubler.** A PMOS pair from the start doubler plates to VW, and a PMOS from VMAX to VW with its gate on VSS, were meant to lift VW ahead of the first transfer. The pair conducts both ways and pulled VW down to the doubler peak, below the top plates: at slow with VOUT at 1.8 V the pump delivered 208 uA with the charging plate 166 mV below VDD. Both were removed.
+
+**Refresh PMOS and GN.** The refresh PMOS well on VW, with a diode-connected thick-oxide NMOS from VDD to GN, kept GN within 0.76 V of VDD at fast, but the back bias of the refresh PMOS left the charging plate 167 mV below VDD at slow. The refresh PMOS now has a well of its own (NR), switched by two PMOS to the higher of GN and VDD, so its junction is reverse-biased at every GN. GN itself still dips below VDD on the first falls of K (row bootstrap_low, open).
+
+**Thin-oxide sense nodes.** Thick-oxide readers for SG slowed the KON path and cost 29 uA and 34 mV of charging at slow. A 75 fF MIM load on each of SG and SK holds the kick from the 2.4 V edges of GP and K, and both nodes now stay below 1.32 V. The start doubler PMOS also got a well of their own (XW, the higher of the two doubler plates), because VAUX lags the plates by up to VDD at the first edges. A series node of the GPON request gate still reaches 1.37 V once at release at fast (row lv_stress, open).
+
+**Bottom plates held until VW is up.** A sense of VW above VDD held both bottom plates low through a series NMOS in the bottom-plate driver, and tied VW to VAUX until then. It cut the largest forward junction to 0.63 to 0.84 V, but the bottom plates then started 300 ns after the phases at slow and the charging plate ended 18.5 mV below VDD at slow with VOUT at 1.8 V (11.4 mV without it). It was not kept. Without it the pump_powerup bench gives 0.94 to 1.10 V at the first transfers (row junction_forward, open). The junctions conduct for about 50 ns, until the bootstrap peaks have pumped VW up.
+
 ## Comparator
 
 **Wrong decisions 2 mV from the threshold.** The first StrongARM decided wrongly for inputs up to 2 mV apart, because the input pair's channel charge kicked back onto VFB and VREF as SAMPLE rose. Dummy devices with drain and source tied to the tail node (SWING) now take the opposite charge.
