@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the doubler was reviewed before design work by working concrete cases through it at the worst corner. A second review of the plan added three cases (N1 to N3), and the review of the first circuit added cases C1 to C7, of which C1 to C3 and C5 have rows below. Each row gives the failing case, its severity, the fix that is in the circuit, and the test or run that covers it. Figures come from schematic simulations, at the corner named.
+The plan of the doubler was reviewed before design work by working concrete cases through it at the worst corner. A second review of the plan added three cases (N1 to N3), the review of the first circuit added cases C1 to C7, and a review of the reworked switch drive added cases D1 to D5. Each row gives the failing case, its severity, the fix that is in the circuit, and the test or run that covers it. Figures come from schematic simulations, at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,61 @@ The plan of the doubler was reviewed before design work by working concrete case
      - low
      - The figure fails when the packet is not positive.
      - Measurement test test_pump_reverse_needs_a_packet.
+   * - C4
+     - control had no power-up state. With TL high and DONE low after a supply ramp, PRECHARGE and DISCHARGE were on together (511 uA at tt until the first DECIDE, for ever with CLK stopped), and with DONE high the precharge was skipped.
+     - medium
+     - The precharge counter is replaced by an RC timer (1 Mohm rhigh, 0.8 pF MIM) that powers up empty, so DONE is low after every ramp, and TL is cleared while DONE is low. A start-up run at slow that stopped at 1.39 V was traced to a second cause in the reservoir: its well rail sagged below VDD while VOUT sat between VDD and VDD plus a threshold, so the precharge switch conducted backwards. Its gate driver now pulls up from VOUT.
+     - Rows control_powerup and control_powerup_state in CI: a supply ramp with DECIDE held low (clock stopped) from each of the four forced states of DONE and TL, every corner. The counter design fails this bench. Row startup in CI.
+   * - C6
+     - CI took 47.6 minutes on 8 cores and 280 CPU minutes, too long for a 2-core machine.
+     - high
+     - control went from 222 to 44 transistors. The loaded regulation runs end at 2 us instead of 3 us, wake at 4 us and start-up at 4.5 us instead of 6 us. Each change was checked side by side against the run before it (figures in the design notes and below).
+     - CI time of a clean clone, recorded in the README.
+   * - C7
+     - Every schematic was a generated list of devices with a label on every pin, and CI rejected an edit made in xschem.
+     - medium
+     - clock_gen, comparator, control, divider and reservoir are drawn in xschem with wires and a small library of drawn gate cells, and their generator is retired. pump_core is still generated from its device list, because its drive and layout changed in this round.
+     - ``make compare`` (netgen, flattened, sizes compared): every redrawn cell matches its earlier netlist uniquely (clock_gen 93, comparator 39, divider 18, reservoir 31 and control 51 devices). pump_core is listed as open.
+
+Review of the reworked drive
+----------------------------
+
+The reworked switch drive of pump_core was given to a reviewer who had no part in it, with the specification and the plan only, to break it with concrete cases. The reviewer simulated pump_core alone at slow and fast with its own decks. Its cases follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - After a supply ramp with both phases low, VW ends at 0.42 V (slow) to 0.69 V (fast), and the first transfers lift top plates, slice plates and bootstrap nodes up to 0.96 V above the VW well, and a start doubler plate 0.72 V above the VAUX well.
+     - high
+     - The start doubler PMOS have a well of their own (the higher of the two doubler plates). A sense that held the bottom plates until VW was up cut the rest to 0.63 to 0.84 V but cost 300 ns of start and 7 mV of charging at slow, and was not kept. Open.
+     - Row junction_forward (pump_powerup bench, every corner): 0.94 to 1.10 V against 0.3 V, listed in signoff/pending.
+   * - D2
+     - In power-down nothing refreshes the bootstrap nodes, and the first falls of K after release kick GN to 0.22 V at fast, so the refresh PMOS's VDD source was 1.10 V forward into its GN well.
+     - medium
+     - The refresh PMOS well is switched to the higher of GN and VDD, so that junction stays reverse-biased. The dip of GN itself is open.
+     - Row bootstrap_low (pump_powerup bench): 0.42 to 1.25 V against 0.3 V, listed in signoff/pending. Row junction_forward covers the junction.
+   * - D3
+     - The Miller charge of the 2.4 V edges of GP and K lifts the thin-oxide sense nodes SG and SK to 1.50 and 1.41 V at fast.
+     - medium
+     - A 75 fF MIM load on SG and on SK. A series node of the GPON request gate still reaches 1.37 V once at release at fast.
+     - Row lv_stress (pump_powerup bench): met at tt and slow, 1.37 V at fast against 1.32 V, listed in signoff/pending.
+   * - D4
+     - The gate-off level of the output PMOS is VAUX, which sits 0.2 to 0.4 V below 2VDD, so in test mode with VOUT near 2VDD the charging half's PMOS sees 0.33 V of source-to-gate voltage and returns 1.38% of a packet at fast.
+     - low
+     - None in this round. The reverse charge stays below the 2% row.
+     - Row reverse_charge (pump bench, every corner) and row pump_delivery_top (VOUT 0.2 V below 2VDD).
+   * - D5
+     - The drive's VAUX charge is drawn twice from VDD and costs about 98 uA at 200 uA of load, so efficiency at 200 uA lands near 58% against the 65% stretch.
+     - low
+     - None in this round.
+     - Row efficiency (stretch) in CI.
 
 Recorded runs
 -------------
