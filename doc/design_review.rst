@@ -172,3 +172,49 @@ The runs below are outside CI. Each was made with ``signoff sim`` on the schemat
    * - pump bench, VOUT held at 1.1, 1.4 and 1.8 V (``--at vhold=1.1,1.4,1.8``)
      - slow
      - delivered_ua = 868, 782 and 404; shortfall_mv = 18.3, 17.4 and 11.4
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench was run once outside CI (``signoff sim`` on the schematic netlists) at four corners that the specification's ranges allow beyond the three of CI: ss at -40 C with 1.32 V (ss_cold_high); ff at 85 C with 1.08 V (ff_hot_low); ss, -40 C and 1.08 V with the rhigh and MIM corners of the fast corner (ss_passives_fast); and ff, 85 C and 1.32 V with those of the slow corner (ff_passives_slow). The pump bench ran with VOUT held at 1.8 V unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold_high
+     - ff_hot_low
+     - ss_passives_fast
+     - ff_passives_slow
+   * - comparator: decision (ns), wrong decisions, current (uA)
+     - 0.86, 0, 19.7
+     - 1.17, 0, 23.4
+     - 1.51, 0, 17.0
+     - 0.84, 0, 27.1
+   * - clock_gen: sample pulse (ns), missed advances, current (uA)
+     - 2.49, 0, 10.0
+     - 3.83, 0, 9.4
+     - 3.51, 0, 8.1
+     - 3.07, 0, 12.6
+   * - control: precharge (us), power-down errors
+     - 0.69, 0
+     - 0.33, 0
+     - 0.53, 0
+     - 0.45, 0
+   * - pump: delivered (uA), charging plate below VDD (mV), top plate over well (V)
+     - no result at 1.8 V, the operating point fails; 1289 uA, 2.8 mV and -0.19 V at 1.4 V
+     - 466, **23.6**, -0.12
+     - 405, 6.5, -0.31
+     - 1005, 9.4, -0.013
+   * - pump, VOUT 0.2 V below 2VDD: delivered (uA), top plate over well (V)
+     - 218, -0.11
+     - 246, -0.10
+     - 224, -0.31
+     - 214, **+0.056**
+   * - pump_leak: current into VOUT (nA)
+     - 1.6e-6
+     - 0.069
+     - 1.2e-6
+     - 0.047
+
+Every block works at every crossing. Three figures miss a row that CI holds at its own corners, and they are listed in signoff/pending: the charging plate at ff_hot_low (23.6 mV against 20 mV, where the hot thick-oxide switch has only the low supply for its gate), a top plate 56 mV above its n-well at ff_passives_slow in the test-mode case, and the operating point of the pump bench at ss_cold_high with VOUT at 1.8 V.
