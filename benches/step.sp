@@ -23,7 +23,7 @@ Istep load 0 pwl(0 0 0.8u 0 0.81u 200u 2u 200u 2.01u 0)
 
 * start with the precharge timer run out and TL cleared
 .ic v(vout)=1.79 v(xdut.xctl.timer)={vdd} v(xdut.xctl.tl)=0
-.tran 100p 3.05u
+.tran 200p 3.05u
 .control
 set num_threads=1
 save v(vout) i(vload)
