@@ -23,7 +23,7 @@ Itest load 0 pwl(0 50u 1.2u 50u 1.21u 200u)
 
 * start near the open-loop output with the precharge timer run out
 .ic v(vout)={2*vdd-0.1} v(xdut.xctl.timer)={vdd}
-.tran 100p 5.05u
+.tran 200p 5.05u
 .control
 set num_threads=1
 save v(vout) v(vdd) v(test) i(vload)
