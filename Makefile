@@ -11,11 +11,7 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory; set split_files 1' -n -s -x -q
 FLATTEN := $(dir $(shell command -v xschem))../share/xschem/flatten.awk
 
-<<<<<<< HEAD
-.PHONY: all setup schematics netlists compare test regulation clean
-=======
-.PHONY: all setup schematics netlists layout rules picture test regulation clean
->>>>>>> 57515faf8e2892a775c93f70d05bee1d0ccbdaeb
+.PHONY: all setup schematics netlists compare layout rules picture test regulation clean
 
 # keep the generated schematics and symbols
 .SECONDARY:

@@ -75,11 +75,7 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 | clock_gen | xschem | gates CLK in power-down, makes the comparator's sample pulse on both edges, advances the pump phase while FIRE is high |
 | comparator | xschem | StrongARM with an NMOS input pair and a return-to-zero output, held in reset while SAMPLE is low |
 | control | xschem | FIRE, DISCHARGE and PRECHARGE from DECIDE, TEST and PD |
-<<<<<<< HEAD
-| pump_core | xschem | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches on a well rail above every top plate, a driver rail fed by a slice of each half, and local break-before-make ordering |
-=======
-| pump_core | xschem, Magic | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches and local break-before-make ordering |
->>>>>>> 57515faf8e2892a775c93f70d05bee1d0ccbdaeb
+| pump_core | xschem, Magic | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches on a well rail above every top plate, a driver rail fed by a slice of each half, and local break-before-make ordering |
 | divider | xschem | rhigh divider with MIM speed-up capacitors, and equal MIM unit cells on VREF |
 | reservoir | xschem | 380 pF output capacitor, hv discharge switch and hv precharge PMOS on a switched n-well |
 | doubler | SPICE | top level that connects the leaves |
