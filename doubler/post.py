@@ -101,8 +101,9 @@ def hv_devices(folder, cell="pump_core"):
     """Name and terminal nodes (d, g, s, b) of every sg13_hv device of cell in the netlists a run includes."""
     listing = Path(folder) / "cells.spice"
     try:
-        files = [Path(folder) / path for path in re.findall(r'^\.include\s+"?([^"\s]+)"?', listing.read_text(), re.M)]
-        lines = [line for path in files for line in path.read_text().splitlines()]
+        text = listing.read_text()
+        files = [Path(folder) / path for path in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.M)]
+        lines = text.splitlines() + [line for path in files for line in path.read_text().splitlines()]
     except OSError as error:
         raise MeasureError(f"cannot read the netlists of the run: {error}") from error
 

@@ -7,51 +7,45 @@ set grid 0.005
 set dry 0
 
 # Devices of one half, from the VOUT spine outward, row by row
-# Nets: X stands for X_A in half A and X_B in half B, X~ for the other half's net.
+# Nets: X stands for X_A in half A and X_B in half B, X~ for the other half's net;
+# a star takes the side letter in place (X* is XA in half A, X*~ is XB).
 set half {
     {feed TOP m6}
     {feed BOT m5}
-    {mos nc sg13_hv_nmos 32 0.45 8 {TOP GN VDD VSS}}
-    {mos nr sg13_hv_nmos 1 0.45 1 {GN GN~ VDD VSS}}
-    {mim cb 25.8 {GN K}}
-    {mos po sg13_hv_pmos 80 0.45 16 {VOUT GP TOP VMAX}}
+    {feed XS m6}
+    {feed X* m6}
+    {feed XB* m5}
+    {mos nc sg13_hv_nmos 40 0.45 8 {TOP GN VDD VSS}}
+    {mos nr sg13_hv_pmos 2 0.45 1 {GN K VDD GN}}
+    {mim cb 12 {GN K}}
+    {mos w sg13_hv_pmos 2 0.45 1 {VW GN~ GN VW}}
+    {mos sn sg13_hv_nmos 10 0.45 2 {XS GN VDD VSS}}
+    {mos sp sg13_hv_pmos 10 0.45 2 {VAUX GP XS VW}}
+    {mos po sg13_hv_pmos 80 0.45 16 {VOUT GP TOP VW}}
+    {mos xn sg13_hv_nmos 20 0.45 4 {X* X*~ VDD VSS}}
+    {mos xp sg13_hv_pmos 16 0.45 4 {VAUX X*~ X* VAUX}}
+    {mos xd2 sg13_lv_pmos 12 0.13 2 {XB* PHB VDD VDD}}
+    {mos xd1 sg13_lv_nmos 4 0.13 1 {XB* PHB VSS VSS}}
     {row}
-    {mos kd4 sg13_hv_pmos 8 0.45 2 {K KD VMAX VMAX}}
+    {mos kd4 sg13_hv_pmos 8 0.45 2 {K KD VAUX VAUX}}
     {mos kd3 sg13_hv_nmos 4 0.45 1 {K KD VSS VSS}}
-    {mos kd2 sg13_hv_pmos 4 0.45 1 {KD LSK VMAX VMAX}}
+    {mos kd2 sg13_hv_pmos 4 0.45 1 {KD LSK VAUX VAUX}}
     {mos kd1 sg13_hv_nmos 2 0.45 1 {KD LSK VSS VSS}}
-    {mos lk4 sg13_hv_pmos 0.5 0.45 1 {LSK LSKN VMAX VMAX}}
-    {mos lk3 sg13_hv_pmos 0.5 0.45 1 {LSKN LSK VMAX VMAX}}
-    {mos lk2 sg13_hv_nmos 3 0.45 1 {LSK KONB VSS VSS}}
-    {mos lk1 sg13_hv_nmos 3 0.45 1 {LSKN KON VSS VSS}}
+    {mos lk4 sg13_hv_pmos 2 0.45 1 {LSK LSKN VAUX VAUX}}
+    {mos lk3 sg13_hv_pmos 2 0.45 1 {LSKN LSK VAUX VAUX}}
+    {mos lk2 sg13_hv_nmos 8 0.45 2 {LSK KONB VSS VSS}}
+    {mos lk1 sg13_hv_nmos 8 0.45 2 {LSKN KON VSS VSS}}
     {mos ki2 sg13_lv_pmos 1 0.13 1 {KONB KON VDD VDD}}
     {mos ki1 sg13_lv_nmos 0.5 0.13 1 {KONB KON VSS VSS}}
-    {mos ko4 sg13_lv_pmos 2 0.13 1 {KON BOT KO1 VDD}}
+    {mos ko4 sg13_lv_pmos 2 0.13 1 {KON SG KO1 VDD}}
     {mos ko3 sg13_lv_pmos 2 0.13 1 {KO1 PH VDD VDD}}
-    {mos ko2 sg13_lv_nmos 0.5 0.13 1 {KON BOT VSS VSS}}
+    {mos ko2 sg13_lv_nmos 0.5 0.13 1 {KON SG VSS VSS}}
     {mos ko1 sg13_lv_nmos 0.5 0.13 1 {KON PH VSS VSS}}
     {row}
     {mos sk2 sg13_hv_pmos 4 0.45 1 {SK K VDD VDD}}
     {mos sk1 sg13_hv_nmos 3 0.45 1 {SK K VSS VSS}}
-    {mos ao2 sg13_lv_nmos 1 0.13 1 {AN1 SK VSS VSS}}
-    {mos ao5 sg13_lv_nmos 1 0.13 1 {BOTN SK AN3 VSS}}
-    {mos ao8 sg13_lv_pmos 3 0.13 1 {AP1 SK VDD VDD}}
-    {mos ao11 sg13_lv_pmos 3 0.13 1 {BOTN SK AP2 VDD}}
-    {mos ao1 sg13_lv_nmos 1 0.13 1 {BOTN PH AN1 VSS}}
-    {mos ao7 sg13_lv_pmos 3 0.13 1 {AP1 PH VDD VDD}}
-    {mos ao3 sg13_lv_nmos 1 0.13 1 {BOTN PHB AN2 VSS}}
-    {mos ao9 sg13_lv_pmos 3 0.13 1 {AP2 PHB AP1 VDD}}
-    {mos ao12 sg13_lv_pmos 3 0.13 1 {BOTN SGP AP2 VDD}}
-    {mos ao10 sg13_lv_pmos 3 0.13 1 {AP2 SGP AP1 VDD}}
-    {mos ao6 sg13_lv_nmos 1 0.13 1 {AN3 SGP VSS VSS}}
-    {mos ao4 sg13_lv_nmos 1 0.13 1 {AN2 SGP VSS VSS}}
-    {mos sg1 sg13_hv_nmos 1 0.45 1 {SGP GP VSS VSS}}
-    {mos sg2 sg13_hv_pmos 4 0.45 1 {SGP GP VDD VDD}}
-    {row}
-    {mos b1n sg13_lv_nmos 1.2 0.13 1 {B1 BOTN VSS VSS}}
-    {mos b1p sg13_lv_pmos 3 0.13 1 {B1 BOTN VDD VDD}}
-    {mos b2n sg13_lv_nmos 6 0.13 2 {B2 B1 VSS VSS}}
-    {mos b2p sg13_lv_pmos 16 0.13 4 {B2 B1 VDD VDD}}
+    {mos b2n sg13_lv_nmos 6 0.13 2 {B2 SK VSS VSS}}
+    {mos b2p sg13_lv_pmos 16 0.13 4 {B2 SK VDD VDD}}
     {mos b3n sg13_lv_nmos 28 0.13 8 {BOT B2 VSS VSS}}
     {mos b3p sg13_lv_pmos 112 0.25 28 {BOT B2 VDD VDD}}
     {mos bsp sg13_lv_pmos 1 0.13 1 {BSN BOT VDD VDD}}
@@ -65,36 +59,31 @@ set half {
     {mos go4 sg13_lv_pmos 2 0.13 1 {GPON BSN GO1 VDD}}
     {mos gi1 sg13_lv_nmos 0.5 0.13 1 {GPONB GPON VSS VSS}}
     {mos gi2 sg13_lv_pmos 1 0.13 1 {GPONB GPON VDD VDD}}
-    {mos lg1 sg13_hv_nmos 3 0.45 1 {LSGN GPON VSS VSS}}
-    {mos lg2 sg13_hv_nmos 3 0.45 1 {LSG GPONB VSS VSS}}
-    {mos lg3 sg13_hv_pmos 0.5 0.45 1 {LSGN LSG VMAX VMAX}}
-    {mos lg4 sg13_hv_pmos 0.5 0.45 1 {LSG LSGN VMAX VMAX}}
+    {mos lg1 sg13_hv_nmos 8 0.45 2 {LSGN GPON VSS VSS}}
+    {mos lg2 sg13_hv_nmos 8 0.45 2 {LSG GPONB VSS VSS}}
+    {mos lg3 sg13_hv_pmos 2 0.45 1 {LSGN LSG VAUX VAUX}}
+    {mos lg4 sg13_hv_pmos 2 0.45 1 {LSG LSGN VAUX VAUX}}
     {mos gd1 sg13_hv_nmos 3 0.45 1 {GPD LSGN VSS VSS}}
-    {mos gd2 sg13_hv_pmos 6 0.45 1 {GPD LSGN VMAX VMAX}}
+    {mos gd2 sg13_hv_pmos 6 0.45 1 {GPD LSGN VAUX VAUX}}
     {mos gd3 sg13_hv_nmos 8 0.45 2 {GP GPD VSS VSS}}
-    {mos gd4 sg13_hv_pmos 16 0.45 4 {GP GPD VMAX VMAX}}
+    {mos gd4 sg13_hv_pmos 16 0.45 4 {GP GPD VAUX VAUX}}
+    {mos sg1 sg13_hv_nmos 2 0.45 1 {SG GP VSS VSS}}
+    {mos sg2 sg13_hv_pmos 2 0.45 1 {SG GP VDD VDD}}
 }
 
 # Devices shared by both halves, on the top row
 set common {
-    {mos m2 sg13_hv_pmos 12 0.45 2 {VMAX VMOFF VOUT VMAX}}
-    {mos m1 sg13_hv_pmos 4 0.45 1 {VMAX VOUT VDD VMAX}}
-    {mim cm 36.5 {VMAX VSS}}
-    {mos lv4 sg13_hv_pmos 0.5 0.45 1 {VMOFF VMOFFN VMAX VMAX}}
-    {mos lv3 sg13_hv_pmos 0.5 0.45 1 {VMOFFN VMOFF VMAX VMAX}}
-    {mos lv2 sg13_hv_nmos 2 0.45 1 {VMOFF PDIB VSS VSS}}
-    {mos lv1 sg13_hv_nmos 2 0.45 1 {VMOFFN PDI VSS VSS}}
-    {mos pd6 sg13_lv_pmos 1 0.13 1 {PDIB PDI VDD VDD}}
-    {mos pd5 sg13_lv_nmos 0.5 0.13 1 {PDIB PDI VSS VSS}}
-    {mos pd4 sg13_lv_pmos 1 0.13 1 {PDI PH_B PD1 VDD}}
-    {mos pd3 sg13_lv_pmos 1 0.13 1 {PD1 PH_A VDD VDD}}
-    {mos pd2 sg13_lv_nmos 0.5 0.13 1 {PDI PH_B VSS VSS}}
-    {mos pd1 sg13_lv_nmos 0.5 0.13 1 {PDI PH_A VSS VSS}}
+    {mos sv sg13_hv_pmos 16 0.45 4 {VAUX VW VDD VAUX}}
+    {mos st sg13_hv_pmos 2 0.45 1 {VAUX VW VMAX VAUX}}
+    {mos m1 sg13_hv_pmos 2 0.45 1 {VMAX VOUT VDD VMAX}}
+    {mos m2 sg13_hv_pmos 2 0.45 1 {VMAX VDD VOUT VMAX}}
+    {mim aux 51.6 {VAUX VSS}}
+    {mim w 18 {VW VSS}}
 }
 
 # Floorplan
-set supplies {VDD VSS VMAX VOUT}
-set wide {VSS VDD VMAX VOUT TOP BOT}
+set supplies {VDD VSS VOUT VAUX VW VMAX}
+set wide {VSS VDD VAUX VOUT TOP BOT}
 set apart {GP K PH_A PH_B PHB}
 set spine_width 4.0
 set element_gap 0.6
@@ -333,6 +322,9 @@ proc half_nets {nets side} {
     foreach net $nets {
         if {$net in $supplies || [string match PH_? $net]} {
             lappend named $net
+        } elseif {[string first * $net] >= 0} {
+            set letter [expr {[string index $net end] eq "~" ? $other : $side}]
+            lappend named [string map [list * $letter ~ {}] $net]
         } elseif {[string index $net end] eq "~"} {
             lappend named [string range $net 0 end-1]_$other
         } else {
@@ -602,7 +594,7 @@ for {set r 0} {$r <= $last_row} {incr r} {
 }
 
 # Stack the rows: the plate buses over the array, then each channel under its row
-set base [expr {$array_top + 20.0}]
+set base [expr {$array_top + 42.0}]
 for {set r 0} {$r <= $last_row} {incr r} {
     set row_base($r) [expr {$base + $channel_depth($r)}]
     foreach name [array names track_y $r,*] {
@@ -611,52 +603,118 @@ for {set r 0} {$r <= $last_row} {incr r} {
     set base [expr {$row_base($r) + $row_high($r) + 1.0}]
 }
 
-# Capacitor array, columns interleaved A B A B, two units high
-
+# Capacitor array, columns interleaved A B A B, three units high.
+# The flying capacitor takes the upper two units of every column, the driver slices the
+# inner lower units and the start doubler the outer ones.
+set stacks {
+    {A {{TOP BOT} {TOP BOT} {X* XB*}}}
+    {B {{TOP BOT} {TOP BOT} {XS BOT}}}
+    {A {{TOP BOT} {TOP BOT} {XS BOT}}}
+    {B {{TOP BOT} {TOP BOT} {X* XB*}}}
+}
 set unit_half [expr {$unit_width / 2.0 + 0.6}]
-set upper_y [expr {$array_top - $unit_half}]
-set lower_y [expr {$upper_y - $unit_pitch}]
-set array_bottom [expr {$lower_y - $unit_half}]
-set bus_y(BOT_A) [expr {$array_top + 3.0}]
-set bus_y(BOT_B) [expr {$array_top + 6.0}]
-set bus_y(TOP_A) [expr {$array_top + 10.5}]
-set bus_y(TOP_B) [expr {$array_top + 16.5}]
+set inner [expr {$unit_width / 2.0 - 0.2}]
+set array_bottom [expr {$array_top - 2.0 * $unit_half - 2.0 * $unit_pitch - 4.0}]
+
+# Plate buses over the array: bottom plates on Metal4, top plates on TopMetal2
+set index 0
+foreach net {BOT_A BOT_B XBA XBB} {
+    set bus_y($net) [expr {$array_top + 5.5 + 3.0 * $index}]
+    incr index
+}
+set index 0
+foreach net {TOP_A TOP_B XS_A XS_B XA XB} {
+    set bus_y($net) [expr {$array_top + 8.0 + 6.0 * $index}]
+    incr index
+}
+
+# Climb from a lower unit: TopMetal2 over the units above, then TopMetal1 clear of the buses
+proc top_strap {net x y} {
+    global array_top bus_y bus_points
+    set low [expr {$y - 3.5}]
+    set switch [expr {$array_top + 3.0}]
+    rect m6 [expr {$x - 1.5}] $low [expr {$x + 1.5}] [expr {$y + 3.0}]
+    rect via6 [expr {$x - 1.0}] [expr {$y - 3.0}] [expr {$x + 1.0}] [expr {$y - 1.0}]
+    rect m7 [expr {$x - 1.5}] $low [expr {$x + 1.5}] [expr {$switch + 1.5}]
+    rect via6 [expr {$x - 1.0}] [expr {$switch - 1.0}] [expr {$x + 1.0}] [expr {$switch + 1.0}]
+    rect m6 [expr {$x - 1.5}] [expr {$switch - 1.5}] [expr {$x + 1.5}] [expr {$bus_y($net) + 1.5}]
+    rect via6 [expr {$x - 1.0}] [expr {$bus_y($net) - 1.0}] [expr {$x + 1.0}] [expr {$bus_y($net) + 1.0}]
+    lappend bus_points($net) $x
+}
+
+# Climb from a lower unit: Metal4 under the units above, then Metal5 across the buses
+proc bottom_strap {net x y} {
+    global array_top bus_y bus_points
+    set low [expr {$y - 3.5}]
+    set switch [expr {$array_top + 2.0}]
+    rect m5 [expr {$x - 1.5}] $low [expr {$x + 1.5}] [expr {$y + 0.5}]
+    rect via4 [expr {$x - 1.3}] [expr {$y - 2.8}] [expr {$x + 1.3}] [expr {$y - 1.2}]
+    rect m4 [expr {$x - 1.5}] $low [expr {$x + 1.5}] [expr {$switch + 1.0}]
+    rect via4 [expr {$x - 1.3}] [expr {$switch - 0.8}] [expr {$x + 1.3}] [expr {$switch + 0.8}]
+    rect m5 [expr {$x - 1.5}] [expr {$switch - 1.0}] [expr {$x + 1.5}] [expr {$bus_y($net) + 1.0}]
+    rect via4 [expr {$x - 1.3}] [expr {$bus_y($net) - 0.8}] [expr {$x + 1.3}] [expr {$bus_y($net) + 0.8}]
+    lappend bus_points($net) $x
+}
+
 set unit [generated cap_cmim w $unit_width l $unit_width]
-set columns {}
 set origin_y 0
 set mirror 1
 for {set column 0} {$column < 4} {incr column} {
-    set side [lindex {A B A B} $column]
+    lassign [lindex $stacks $column] side units
     set x [expr {($column - 1.5) * $unit_pitch + ($column < 2 ? -1 : 1) * ($array_gap - 3.0) / 2.0}]
-    lappend columns [list $side $x]
-    foreach y [list $upper_y $lower_y] {
+    set inward [expr {$x < 0 ? 1 : -1}]
+    set above {}
+    for {set level 0} {$level < [llength $units]} {incr level} {
+        set y [expr {$array_top - $unit_half - $level * $unit_pitch}]
+        lassign [half_nets [lindex $units $level] $side] top bottom
         set origin_x $x
         set origin_y $y
         place $unit
+        set origin_x 0
+        set origin_y 0
+
+        # stubs up to the plate buses from the upper unit
+        if {$level == 0} {
+            rect m6 [expr {$x + 10.5}] [expr {$y + $inner}] [expr {$x + 13.5}] [expr {$bus_y($top) + 1.5}]
+            rect via6 [expr {$x + 11.0}] [expr {$bus_y($top) - 1.0}] [expr {$x + 13.0}] [expr {$bus_y($top) + 1.0}]
+            rect m5 [expr {$x - 13.5}] $array_top [expr {$x - 10.5}] [expr {$bus_y($bottom) + 1.0}]
+            rect via4 [expr {$x - 13.3}] [expr {$bus_y($bottom) - 0.8}] [expr {$x - 10.7}] [expr {$bus_y($bottom) + 0.8}]
+            lappend bus_points($top) [expr {$x + 12.0}]
+            lappend bus_points($bottom) [expr {$x - 12.0}]
+            set above [list $top $bottom $y]
+            continue
+        }
+
+        # bridge to the unit above where a plate is shared, else climb on a strap of its own
+        lassign $above above_top above_bottom above_y
+        if {$top eq $above_top} {
+            rect m6 [expr {$x + 10.5}] [expr {$y + $inner}] [expr {$x + 13.5}] [expr {$above_y - $inner}]
+        } else {
+            top_strap $top [expr {$x + $inward * 18.5}] [expr {$y - $unit_half}]
+        }
+        if {$bottom eq $above_bottom} {
+            rect m5 [expr {$x - 13.5}] [expr {$y + $unit_half}] [expr {$x - 10.5}] [expr {$above_y - $unit_half}]
+        } else {
+            bottom_strap $bottom [expr {$x + $inward * 6.0}] [expr {$y - $unit_half}]
+        }
+        set above [list $top $bottom $y]
     }
-    set origin_x 0
-    set origin_y 0
-
-    # bridge the two units of the column
-    set inner [expr {$unit_width / 2.0 - 0.2}]
-    rect m6 [expr {$x + 10.5}] [expr {$lower_y + $inner}] [expr {$x + 13.5}] [expr {$upper_y - $inner}]
-    rect m5 [expr {$x - 13.5}] [expr {$lower_y + $unit_half}] [expr {$x - 10.5}] [expr {$upper_y - $unit_half}]
-
-    # stubs up to the plate buses
-    rect m6 [expr {$x + 10.5}] [expr {$upper_y + $inner}] [expr {$x + 13.5}] [expr {$bus_y(TOP_$side) + 1.5}]
-    rect via6 [expr {$x + 11.0}] [expr {$bus_y(TOP_$side) - 1.0}] [expr {$x + 13.0}] [expr {$bus_y(TOP_$side) + 1.0}]
-    rect m5 [expr {$x - 13.5}] $array_top [expr {$x - 10.5}] [expr {$bus_y(BOT_$side) + 1.0}]
-    rect via4 [expr {$x - 13.3}] [expr {$bus_y(BOT_$side) - 0.8}] [expr {$x - 10.7}] [expr {$bus_y(BOT_$side) + 0.8}]
 }
-foreach side {A B} {
-    set xs {}
-    foreach column $columns {
-        if {[lindex $column 0] eq $side} {lappend xs [lindex $column 1]}
+
+# Buses from the stubs and straps to the feeds
+foreach item $feeds {
+    lassign $item net layer x
+    if {[info exists bus_y($net)]} {lappend bus_points($net) $x}
+}
+foreach net [array names bus_points] {
+    set points [lsort -real $bus_points($net)]
+    set x1 [expr {[lindex $points 0] - 1.5}]
+    set x2 [expr {[lindex $points end] + 1.5}]
+    if {[string match *BOT* $net] || [string match XB? $net]} {
+        rect m4 $x1 [expr {$bus_y($net) - 1.0}] $x2 [expr {$bus_y($net) + 1.0}]
+    } else {
+        rect m7 $x1 [expr {$bus_y($net) - 1.5}] $x2 [expr {$bus_y($net) + 1.5}]
     }
-    set x1 [expr {[lindex $xs 0] - 14.0}]
-    set x2 [expr {[lindex $xs end] + 14.0}]
-    rect m4 $x1 [expr {$bus_y(BOT_$side) - 1.0}] $x2 [expr {$bus_y(BOT_$side) + 1.0}]
-    rect m7 $x1 [expr {$bus_y(TOP_$side) - 1.5}] $x2 [expr {$bus_y(TOP_$side) + 1.5}]
 }
 
 # Draw the rows

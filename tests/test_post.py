@@ -255,6 +255,15 @@ def test_pump_hv_pair(tmp_path, capsys, short_start, gate_peak, expected):
     assert found["hv_max_v"] == pytest.approx(expected, abs=1e-6)
 
 
+def test_pump_hv_pair_inline(tmp_path, capsys, short_start):
+    # a run on the extracted core lists the netlist itself instead of including it
+    pump_folder(tmp_path, pump_run((1.17, 1.15), (1.16, 1.18), 1e-3, 2e-3, gate_peak=3.1))
+    (tmp_path / "cells.spice").write_text((CASES / "pump_core_hv.spice").read_text())
+    code, found = run("pump", tmp_path, capsys)
+    assert code == 0
+    assert found["hv_max_v"] == pytest.approx(3.1, abs=1e-6)
+
+
 def test_pump_reverse_follows_the_hold(tmp_path, capsys, short_start):
     # with the hold at 2.5 V the 2.3 V top plates sit below it, so their forward current counts as returned
     vectors = pump_run((1.17, 1.15), (1.16, 1.18), 1e-3, 2e-3)
