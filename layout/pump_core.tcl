@@ -10,27 +10,32 @@ set dry 0
 # Nets: X stands for X_A in half A and X_B in half B, X~ for the other half's net;
 # a star takes the side letter in place (X* is XA in half A, X*~ is XB).
 set half {
+    {mos w sg13_hv_pmos 2 0.45 1 {VW GN~ GN VW}}
+    {mim cb 12 {GN K}}
+    {mos nr sg13_hv_pmos 2 0.45 1 {GN K VDD GN}}
+    {mos nc sg13_hv_nmos 40 0.45 8 {TOP GN VDD VSS}}
+    {mos sn sg13_hv_nmos 10 0.45 2 {XS GN VDD VSS}}
+    {mos sp sg13_hv_pmos 10 0.45 2 {VAUX GP XS VW}}
     {feed TOP m6}
     {feed BOT m5}
     {feed XS m6}
     {feed X* m6}
     {feed XB* m5}
-    {mos nc sg13_hv_nmos 40 0.45 8 {TOP GN VDD VSS}}
-    {mos nr sg13_hv_pmos 2 0.45 1 {GN K VDD GN}}
-    {mim cb 12 {GN K}}
-    {mos w sg13_hv_pmos 2 0.45 1 {VW GN~ GN VW}}
-    {mos sn sg13_hv_nmos 10 0.45 2 {XS GN VDD VSS}}
-    {mos sp sg13_hv_pmos 10 0.45 2 {VAUX GP XS VW}}
     {mos po sg13_hv_pmos 80 0.45 16 {VOUT GP TOP VW}}
+    {row}
     {mos xn sg13_hv_nmos 20 0.45 4 {X* X*~ VDD VSS}}
     {mos xp sg13_hv_pmos 16 0.45 4 {VAUX X*~ X* VAUX}}
-    {mos xd2 sg13_lv_pmos 12 0.13 2 {XB* PHB VDD VDD}}
-    {mos xd1 sg13_lv_nmos 4 0.13 1 {XB* PHB VSS VSS}}
-    {row}
+    {mos b3p sg13_lv_pmos 112 0.25 28 {BOT B2 VDD VDD}}
+    {mos b3n sg13_lv_nmos 28 0.13 8 {BOT B2 VSS VSS}}
+    {mos b2p sg13_lv_pmos 16 0.13 4 {B2 SK VDD VDD}}
+    {mos b2n sg13_lv_nmos 6 0.13 2 {B2 SK VSS VSS}}
+    {mos sk2 sg13_hv_pmos 4 0.45 1 {SK K VDD VDD}}
+    {mos sk1 sg13_hv_nmos 3 0.45 1 {SK K VSS VSS}}
     {mos kd4 sg13_hv_pmos 8 0.45 2 {K KD VAUX VAUX}}
     {mos kd3 sg13_hv_nmos 4 0.45 1 {K KD VSS VSS}}
     {mos kd2 sg13_hv_pmos 4 0.45 1 {KD LSK VAUX VAUX}}
     {mos kd1 sg13_hv_nmos 2 0.45 1 {KD LSK VSS VSS}}
+    {row}
     {mos lk4 sg13_hv_pmos 2 0.45 1 {LSK LSKN VAUX VAUX}}
     {mos lk3 sg13_hv_pmos 2 0.45 1 {LSKN LSK VAUX VAUX}}
     {mos lk2 sg13_hv_nmos 8 0.45 2 {LSK KONB VSS VSS}}
@@ -41,34 +46,29 @@ set half {
     {mos ko3 sg13_lv_pmos 2 0.13 1 {KO1 PH VDD VDD}}
     {mos ko2 sg13_lv_nmos 0.5 0.13 1 {KON SG VSS VSS}}
     {mos ko1 sg13_lv_nmos 0.5 0.13 1 {KON PH VSS VSS}}
+    {mos sg2 sg13_hv_pmos 2 0.45 1 {SG GP VDD VDD}}
+    {mos sg1 sg13_hv_nmos 2 0.45 1 {SG GP VSS VSS}}
+    {mos gd4 sg13_hv_pmos 16 0.45 4 {GP GPD VAUX VAUX}}
+    {mos gd3 sg13_hv_nmos 8 0.45 2 {GP GPD VSS VSS}}
     {row}
-    {mos sk2 sg13_hv_pmos 4 0.45 1 {SK K VDD VDD}}
-    {mos sk1 sg13_hv_nmos 3 0.45 1 {SK K VSS VSS}}
-    {mos b2n sg13_lv_nmos 6 0.13 2 {B2 SK VSS VSS}}
-    {mos b2p sg13_lv_pmos 16 0.13 4 {B2 SK VDD VDD}}
-    {mos b3n sg13_lv_nmos 28 0.13 8 {BOT B2 VSS VSS}}
-    {mos b3p sg13_lv_pmos 112 0.25 28 {BOT B2 VDD VDD}}
+    {mos gd2 sg13_hv_pmos 6 0.45 1 {GPD LSGN VAUX VAUX}}
+    {mos gd1 sg13_hv_nmos 3 0.45 1 {GPD LSGN VSS VSS}}
+    {mos lg4 sg13_hv_pmos 2 0.45 1 {LSG LSGN VAUX VAUX}}
+    {mos lg3 sg13_hv_pmos 2 0.45 1 {LSGN LSG VAUX VAUX}}
+    {mos lg2 sg13_hv_nmos 8 0.45 2 {LSG GPONB VSS VSS}}
+    {mos lg1 sg13_hv_nmos 8 0.45 2 {LSGN GPON VSS VSS}}
+    {mos gi2 sg13_lv_pmos 1 0.13 1 {GPONB GPON VDD VDD}}
+    {mos gi1 sg13_lv_nmos 0.5 0.13 1 {GPONB GPON VSS VSS}}
+    {mos go4 sg13_lv_pmos 2 0.13 1 {GPON BSN GO1 VDD}}
+    {mos go3 sg13_lv_pmos 2 0.13 1 {GO1 PHB VDD VDD}}
+    {mos go2 sg13_lv_nmos 0.5 0.13 1 {GPON BSN VSS VSS}}
+    {mos go1 sg13_lv_nmos 0.5 0.13 1 {GPON PHB VSS VSS}}
     {mos bsp sg13_lv_pmos 1 0.13 1 {BSN BOT VDD VDD}}
     {mos bsn sg13_lv_nmos 0.5 0.13 1 {BSN BOT VSS VSS}}
     {mos php sg13_lv_pmos 1 0.13 1 {PHB PH VDD VDD}}
     {mos phn sg13_lv_nmos 0.5 0.13 1 {PHB PH VSS VSS}}
-    {row}
-    {mos go1 sg13_lv_nmos 0.5 0.13 1 {GPON PHB VSS VSS}}
-    {mos go2 sg13_lv_nmos 0.5 0.13 1 {GPON BSN VSS VSS}}
-    {mos go3 sg13_lv_pmos 2 0.13 1 {GO1 PHB VDD VDD}}
-    {mos go4 sg13_lv_pmos 2 0.13 1 {GPON BSN GO1 VDD}}
-    {mos gi1 sg13_lv_nmos 0.5 0.13 1 {GPONB GPON VSS VSS}}
-    {mos gi2 sg13_lv_pmos 1 0.13 1 {GPONB GPON VDD VDD}}
-    {mos lg1 sg13_hv_nmos 8 0.45 2 {LSGN GPON VSS VSS}}
-    {mos lg2 sg13_hv_nmos 8 0.45 2 {LSG GPONB VSS VSS}}
-    {mos lg3 sg13_hv_pmos 2 0.45 1 {LSGN LSG VAUX VAUX}}
-    {mos lg4 sg13_hv_pmos 2 0.45 1 {LSG LSGN VAUX VAUX}}
-    {mos gd1 sg13_hv_nmos 3 0.45 1 {GPD LSGN VSS VSS}}
-    {mos gd2 sg13_hv_pmos 6 0.45 1 {GPD LSGN VAUX VAUX}}
-    {mos gd3 sg13_hv_nmos 8 0.45 2 {GP GPD VSS VSS}}
-    {mos gd4 sg13_hv_pmos 16 0.45 4 {GP GPD VAUX VAUX}}
-    {mos sg1 sg13_hv_nmos 2 0.45 1 {SG GP VSS VSS}}
-    {mos sg2 sg13_hv_pmos 2 0.45 1 {SG GP VDD VDD}}
+    {mos xd2 sg13_lv_pmos 12 0.13 2 {XB* PHB VDD VDD}}
+    {mos xd1 sg13_lv_nmos 4 0.13 1 {XB* PHB VSS VSS}}
 }
 
 # Devices shared by both halves, on the top row
@@ -87,7 +87,7 @@ set wide {VSS VDD VAUX VOUT TOP BOT}
 set apart {GP K PH_A PH_B PHB}
 set spine_width 4.0
 set element_gap 0.6
-set row_length 110.0
+set row_length 120.0
 set fold_width 24.0
 set unit_width 48.3
 set unit_pitch 52.5
