@@ -147,3 +147,21 @@ The pump bench of `signoff/doubler.toml` at slow was run on both netlists with `
 | ngspice time | 7.6 s | 16.6 s |
 
 The extracted netlist adds 458 wiring capacitors to the core's 136 devices. The closed loop also regulates on the extracted core. With the earlier track pitch of 0.75 um (295 uA at slow), the regulation bench at tt with 100 uA gave 1.8055 V (1.8062 V on the schematic) with 18.7 mV of ripple, and 1.7677 to 1.8521 V for the mean and 3 sigma of its 10 mismatch samples.
+
+## Pump core layout for the reworked drive
+
+The drawn core was redrawn for the driver rail, the well rail and the start doubler. The four new 3.5 pF units take a third row of the capacitor array, in the same A B A B columns: the driver slices sit in the inner columns, where they share the column's bottom plate, and the start doubler sits in the outer ones. A lower unit that does not share a plate with the unit above climbs on a strap of its own, TopMetal2 over the units above for a top plate and Metal4 under them for a bottom plate, and changes to TopMetal1 or Metal5 above the array to cross the other buses. The 4 pF VAUX capacitor and the 0.5 pF VW capacitor sit in the shared row with the rail devices. The output PMOS and slice PMOS wells are on VW, and the refresh PMOS well is on its own GN.
+
+**The pump post found no thick-oxide device on the extracted core.** The post read only the netlists that the run's cells.spice includes, but a run on the extracted core writes the netlist into cells.spice itself. The post now reads the listing as well, and a test covers it.
+
+**LVS refused the estimated wire loads again.** The reworked device list carried estimates for the rails and the plates. They were removed once the layout matched (119 devices and 58 nets on each side).
+
+**A feed came 0.35 um from its own stub.** After the rows were reordered, the TOP_A feed stood 0.35 um from the TopMetal1 stub of the same net, which the deck reports as a notch (TM1.b). The slice PMOS now comes ahead of the feeds in the first row, which moves every feed clear of the stubs and straps.
+
+**The first drawing slowed the drive at slow.** With the rows in their old order the extracted core delivered 311 uA at slow with the charging plate 110 mV below VDD, against 412 uA and 10.6 mV on the schematic. PHB carried 72 fF on its 0.5/1 um inverter because the start-doubler drivers sat in the first row, SG carried 47 fF on its 2 um inverter two rows from the kick request, and GN carried 47 fF because the VW pair sat at the outer end. The rows now follow the drive chain: the phase inverter sits with the request gates and the start-doubler drivers, the gate sense with the kick request, and the bootstrap node (VW pair, bootstrap capacitor, refresh PMOS, charge switch and slice switch) next to the spine. This brought PHB to 24 fF, SG to 12 fF and GN to 36 fF.
+
+**Wider request gates and shifter pull-ups made it worse.** Request NMOS of 1 um and level-shifter pull-ups of 3 um moved the kick 0.14 ns earlier, but their larger switched charge pulled VAUX down by 60 mV, so the charging plate ended 80 mV below VDD instead of 67 mV. The GP shifter alone at 3 um gave the same result. Neither change was kept. A second floorplan with both gate drivers next to the fold into the first row moved the wiring from GP onto GPON, SG and K and saved nothing.
+
+**The wiring on the VAUX nets costs the drive its margin.** The nets that swing to VAUX (GP, GPD, LSG, LSGN, K, KD, LSK and LSKN) carry about 225 fF of wiring in each half, which loads the driver rail. VAUX sits at 1.63 to 1.80 V at slow instead of 1.79 to 1.94 V, every thick-oxide pull-up is slower, the GN peak falls from 2.47 to 2.25 V and the kick comes 4.8 ns after the phase edge instead of 2.8 ns. With these wiring capacitors deleted from the extracted netlist, the pump_start run at slow starts and gives 398 uA and 22.8 mV. A 14 um bootstrap capacitor (12 um now), which restores the kick ratio lost to the wiring on GN, gave 375 uA and 45.6 mV and kept the top plates 17 mV below VW. It was not kept, because the row stays open with it.
+
+**The extracted core does not start at slow.** In the pump_start run at slow, from discharged rails, VAUX stops at 1.14 V with the output held at 1.1 V or 1.8 V. The start doubler's top plates swing only between 0.40 and 1.48 V, because xp loads them into VAUX and xn can't refresh them to VDD, and at 1.14 V the kick chain never lifts K. The schematic starts and has VAUX at 1.45 V after 200 ns. The pump run at 1.1 V finds no operating point on the extracted core: gmin stepping, source stepping and the transient start all fail. Without the initial condition on VOUT it converges, but into the same stalled state, and the pump delivers nothing.
