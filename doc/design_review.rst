@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the doubler was reviewed before design work by working concrete cases through it at the worst corner. A second review of the plan added three cases (N1 to N3), and the review of the first circuit added cases C1 to C7, of which C1 to C3 and C5 have rows below. Each row gives the failing case, its severity, the fix that is in the circuit, and the test or run that covers it. Figures come from schematic simulations, at the corner named.
+The plan of the doubler was reviewed before design work by working concrete cases through it at the worst corner. A second review of the plan added three cases (N1 to N3), the review of the first circuit added cases C1 to C7, and a review of the reworked switch drive added cases D1 to D5. Each row gives the failing case, its severity, the fix that is in the circuit, and the test or run that covers it. Figures come from schematic simulations, at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,61 @@ The plan of the doubler was reviewed before design work by working concrete case
      - low
      - The figure fails when the packet is not positive.
      - Measurement test test_pump_reverse_needs_a_packet.
+   * - C4
+     - control had no power-up state. With TL high and DONE low after a supply ramp, PRECHARGE and DISCHARGE were on together (511 uA at tt until the first DECIDE, for ever with CLK stopped), and with DONE high the precharge was skipped.
+     - medium
+     - The precharge counter is replaced by an RC timer (1 Mohm rhigh, 0.8 pF MIM) that powers up empty, so DONE is low after every ramp, and TL is cleared while DONE is low. A start-up run at slow that stopped at 1.39 V was traced to a second cause in the reservoir: its well rail sagged below VDD while VOUT sat between VDD and VDD plus a threshold, so the precharge switch conducted backwards. Its gate driver now pulls up from VOUT.
+     - Rows control_powerup and control_powerup_state in CI: a supply ramp with DECIDE held low (clock stopped) from each of the four forced states of DONE and TL, every corner. The counter design fails this bench. Row startup in CI.
+   * - C6
+     - CI took 47.6 minutes on 8 cores and 280 CPU minutes, too long for a 2-core machine.
+     - high
+     - control went from 222 to 44 transistors. The loaded regulation runs end at 2 us instead of 3 us, wake at 4 us and start-up at 4.5 us instead of 6 us. Each change was checked side by side against the run before it (figures in the design notes and below).
+     - CI time of a clean clone, recorded in the README.
+   * - C7
+     - Every schematic was a generated list of devices with a label on every pin, and CI rejected an edit made in xschem.
+     - medium
+     - clock_gen, comparator, control, divider and reservoir are drawn in xschem with wires and a small library of drawn gate cells, and their generator is retired. pump_core is still generated from its device list, because its drive and layout changed in this round.
+     - ``make compare`` (netgen, flattened, sizes compared): every redrawn cell matches its earlier netlist uniquely (clock_gen 93, comparator 39, divider 18, reservoir 31 and control 51 devices). pump_core is listed as open.
+
+Review of the reworked drive
+----------------------------
+
+The reworked switch drive of pump_core was given to a reviewer who had no part in it, with the specification and the plan only, to break it with concrete cases. The reviewer simulated pump_core alone at slow and fast with its own decks. Its cases follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - After a supply ramp with both phases low, VW ends at 0.42 V (slow) to 0.69 V (fast), and the first transfers lift top plates, slice plates and bootstrap nodes up to 0.96 V above the VW well, and a start doubler plate 0.72 V above the VAUX well.
+     - high
+     - The start doubler PMOS have a well of their own (the higher of the two doubler plates). A sense that held the bottom plates until VW was up cut the rest to 0.63 to 0.84 V but cost 300 ns of start and 7 mV of charging at slow, and was not kept. Open.
+     - Row junction_forward (pump_powerup bench, every corner): 0.94 to 1.10 V against 0.3 V, listed in signoff/pending.
+   * - D2
+     - In power-down nothing refreshes the bootstrap nodes, and the first falls of K after release kick GN to 0.22 V at fast, so the refresh PMOS's VDD source was 1.10 V forward into its GN well.
+     - medium
+     - The refresh PMOS well is switched to the higher of GN and VDD, so that junction stays reverse-biased. The dip of GN itself is open.
+     - Row bootstrap_low (pump_powerup bench): 0.42 to 1.25 V against 0.3 V, listed in signoff/pending. Row junction_forward covers the junction.
+   * - D3
+     - The Miller charge of the 2.4 V edges of GP and K lifts the thin-oxide sense nodes SG and SK to 1.50 and 1.41 V at fast.
+     - medium
+     - A 75 fF MIM load on SG and on SK. A series node of the GPON request gate still reaches 1.37 V once at release at fast.
+     - Row lv_stress (pump_powerup bench): met at tt and slow, 1.37 V at fast against 1.32 V, listed in signoff/pending.
+   * - D4
+     - The gate-off level of the output PMOS is VAUX, which sits 0.2 to 0.4 V below 2VDD, so in test mode with VOUT near 2VDD the charging half's PMOS sees 0.33 V of source-to-gate voltage and returns 1.38% of a packet at fast.
+     - low
+     - None in this round. The reverse charge stays below the 2% row.
+     - Row reverse_charge (pump bench, every corner) and row pump_delivery_top (VOUT 0.2 V below 2VDD).
+   * - D5
+     - The drive's VAUX charge is drawn twice from VDD and costs about 98 uA at 200 uA of load, so efficiency at 200 uA lands near 58% against the 65% stretch.
+     - low
+     - None in this round.
+     - Row efficiency (stretch) in CI.
 
 Recorded runs
 -------------
@@ -117,3 +172,49 @@ The runs below are outside CI. Each was made with ``signoff sim`` on the schemat
    * - pump bench, VOUT held at 1.1, 1.4 and 1.8 V (``--at vhold=1.1,1.4,1.8``)
      - slow
      - delivered_ua = 868, 782 and 404; shortfall_mv = 18.3, 17.4 and 11.4
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench was run once outside CI (``signoff sim`` on the schematic netlists) at four corners that the specification's ranges allow beyond the three of CI: ss at -40 C with 1.32 V (ss_cold_high); ff at 85 C with 1.08 V (ff_hot_low); ss, -40 C and 1.08 V with the rhigh and MIM corners of the fast corner (ss_passives_fast); and ff, 85 C and 1.32 V with those of the slow corner (ff_passives_slow). The pump bench ran with VOUT held at 1.8 V unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold_high
+     - ff_hot_low
+     - ss_passives_fast
+     - ff_passives_slow
+   * - comparator: decision (ns), wrong decisions, current (uA)
+     - 0.86, 0, 19.7
+     - 1.17, 0, 23.4
+     - 1.51, 0, 17.0
+     - 0.84, 0, 27.1
+   * - clock_gen: sample pulse (ns), missed advances, current (uA)
+     - 2.49, 0, 10.0
+     - 3.83, 0, 9.4
+     - 3.51, 0, 8.1
+     - 3.07, 0, 12.6
+   * - control: precharge (us), power-down errors
+     - 0.69, 0
+     - 0.33, 0
+     - 0.53, 0
+     - 0.45, 0
+   * - pump: delivered (uA), charging plate below VDD (mV), top plate over well (V)
+     - no result at 1.8 V, the operating point fails; 1289 uA, 2.8 mV and -0.19 V at 1.4 V
+     - 466, **23.6**, -0.12
+     - 405, 6.5, -0.31
+     - 1005, 9.4, -0.013
+   * - pump, VOUT 0.2 V below 2VDD: delivered (uA), top plate over well (V)
+     - 218, -0.11
+     - 246, -0.10
+     - 224, -0.31
+     - 214, **+0.056**
+   * - pump_leak: current into VOUT (nA)
+     - 1.6e-6
+     - 0.069
+     - 1.2e-6
+     - 0.047
+
+Every block works at every crossing. Three figures miss a row that CI holds at its own corners, and they are listed in signoff/pending: the charging plate at ff_hot_low (23.6 mV against 20 mV, where the hot thick-oxide switch has only the low supply for its gate), a top plate 56 mV above its n-well at ff_passives_slow in the test-mode case, and the operating point of the pump bench at ss_cold_high with VOUT at 1.8 V.
