@@ -12,7 +12,9 @@ set dry 0
 set half {
     {mos w sg13_hv_pmos 2 0.45 1 {VW GN~ GN VW}}
     {mim cb 12 {GN K}}
-    {mos nr sg13_hv_pmos 2 0.45 1 {GN K VDD GN}}
+    {mos nr sg13_hv_pmos 2 0.45 1 {GN K VDD NR}}
+    {mos nw1 sg13_hv_pmos 1 0.45 1 {NR GN VDD NR}}
+    {mos nw2 sg13_hv_pmos 1 0.45 1 {NR VDD GN NR}}
     {mos nc sg13_hv_nmos 40 0.45 8 {TOP GN VDD VSS}}
     {mos sn sg13_hv_nmos 10 0.45 2 {XS GN VDD VSS}}
     {mos sp sg13_hv_pmos 10 0.45 2 {VAUX GP XS VW}}
@@ -24,13 +26,15 @@ set half {
     {mos po sg13_hv_pmos 80 0.45 16 {VOUT GP TOP VW}}
     {row}
     {mos xn sg13_hv_nmos 20 0.45 4 {X* X*~ VDD VSS}}
-    {mos xp sg13_hv_pmos 16 0.45 4 {VAUX X*~ X* VAUX}}
+    {mos xp sg13_hv_pmos 16 0.45 4 {VAUX X*~ X* XW}}
+    {mos xw sg13_hv_pmos 1 0.45 1 {XW X*~ X* XW}}
     {mos b3p sg13_lv_pmos 112 0.25 28 {BOT B2 VDD VDD}}
     {mos b3n sg13_lv_nmos 28 0.13 8 {BOT B2 VSS VSS}}
     {mos b2p sg13_lv_pmos 16 0.13 4 {B2 SK VDD VDD}}
     {mos b2n sg13_lv_nmos 6 0.13 2 {B2 SK VSS VSS}}
     {mos sk2 sg13_hv_pmos 4 0.45 1 {SK K VDD VDD}}
     {mos sk1 sg13_hv_nmos 3 0.45 1 {SK K VSS VSS}}
+    {mim csk 7 {SK VSS}}
     {mos kd4 sg13_hv_pmos 8 0.45 2 {K KD VAUX VAUX}}
     {mos kd3 sg13_hv_nmos 4 0.45 1 {K KD VSS VSS}}
     {mos kd2 sg13_hv_pmos 4 0.45 1 {KD LSK VAUX VAUX}}
@@ -48,6 +52,7 @@ set half {
     {mos ko1 sg13_lv_nmos 0.5 0.13 1 {KON PH VSS VSS}}
     {mos sg2 sg13_hv_pmos 2 0.45 1 {SG GP VDD VDD}}
     {mos sg1 sg13_hv_nmos 2 0.45 1 {SG GP VSS VSS}}
+    {mim csg 7 {SG VSS}}
     {mos gd4 sg13_hv_pmos 16 0.45 4 {GP GPD VAUX VAUX}}
     {mos gd3 sg13_hv_nmos 8 0.45 2 {GP GPD VSS VSS}}
     {row}
@@ -82,12 +87,12 @@ set common {
 }
 
 # Floorplan
-set supplies {VDD VSS VOUT VAUX VW VMAX}
+set supplies {VDD VSS VOUT VAUX VW VMAX XW}
 set wide {VSS VDD VAUX VOUT TOP BOT}
 set apart {GP K PH_A PH_B PHB}
 set spine_width 4.0
 set element_gap 0.6
-set row_length 120.0
+set row_length 122.0
 set fold_width 24.0
 set unit_width 48.3
 set unit_pitch 52.5
@@ -777,6 +782,15 @@ foreach item $feeds {
         m5 {
             rect m5 [expr {$x - 1.5}] [expr {$bus_y($net) - 1.0}] [expr {$x + 1.5}] [expr {$y + 0.8}]
             rect via4 [expr {$x - 1.3}] [expr {$bus_y($net) - 0.8}] [expr {$x + 1.3}] [expr {$bus_y($net) + 0.8}]
+        }
+    }
+
+    # Join a feed to a stub of its own net that stands closer than the metal space, to avoid a notch.
+    if {$layer eq "spine"} continue
+    set reach [expr {$layer eq "m6" ? 1.5 : 1.0}]
+    foreach point $bus_points($net) {
+        if {$point != $x && abs($point - $x) < 5.0} {
+            rect $layer $point [expr {$bus_y($net) - $reach}] $x [expr {$bus_y($net) + $reach}]
         }
     }
 }

@@ -88,7 +88,7 @@ xschem builds the netlists that the benches use (`make netlists`): `build/netlis
 
 ![Drawn pump core](doc/pump_core_layout.png)
 
-The pump core is drawn by `layout/pump_core.tcl`, a Magic script that uses the kit's own generators for every transistor and MIM unit. The eight flying-capacitor units sit at the bottom in four columns (A B A B), two units high. Above them the two halves are mirror images about the VOUT spine, each folded into five rows, and the shared devices (well-rail selector, power-down detect and the 2 pF rail capacitor) take the top row. Each row has a routing channel below it, with one Metal3 track for each net and a Metal4 riser from every terminal. Each thick-oxide PMOS well has its own substrate guard ring.
+The pump core is drawn by `layout/pump_core.tcl`, a Magic script that uses the kit's own generators for every transistor and MIM unit. The twelve 3.5 pF units sit at the bottom in four columns (A B A B), three units high. The flying capacitors take the upper two rows, and the lowest row holds the driver slices in the inner columns and the start doubler in the outer ones. Above them the two halves are mirror images about the VOUT spine, each folded into four rows that follow the drive chain, and the shared devices (the VAUX start switches, the VMAX selector and the VAUX and VW capacitors) take the top row. Each row has a routing channel below it, with one Metal3 track for each net and a Metal4 riser from every terminal. Each thick-oxide PMOS well has its own substrate guard ring.
 
 To add or remove a device in a half, you edit its line in the list `half` of the script (or `common` for a shared device). A `{row}` line starts a new row. The tracks, risers and row ends are derived from the list, so nothing else needs to change. The device list in `cells/src/pump_core.cir` must change with it, because LVS compares the two.
 
