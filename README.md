@@ -96,10 +96,10 @@ To add or remove a device in a half, you edit its line in the list `half` of the
 
 | Figure | Value |
 |---|---|
-| Area | 107,200 um2 (278 by 386 um) |
-| Extracted wiring | 2.46 pF, capacitance only |
-| Pump delivery into 1.8 V at slow, extracted (schematic) | 308 uA (366 uA) |
-| Charging plate below VDD at slow, extracted (schematic) | 79 mV (5.2 mV) |
+| Area | 161,300 um2 (377 by 428 um) |
+| Extracted wiring | 3.17 pF, capacitance only |
+| Pump delivery into 1.8 V at slow, extracted (schematic) | 331 uA (376 uA) |
+| Charging plate below VDD at slow, extracted (schematic) | 52 mV (15 mV) |
 | LU.b and wide-line spacing violations | 0 |
 
 ## Testbenches

@@ -166,14 +166,33 @@ The drawn core was redrawn for the driver rail, the well rail and the start doub
 
 **The pump post found no thick-oxide device on the extracted core.** The post read only the netlists that the run's cells.spice includes, but a run on the extracted core writes the netlist into cells.spice itself. The post now reads the listing as well, and a test covers it.
 
-**LVS refused the estimated wire loads again.** The reworked device list carried estimates for the rails and the plates. They were removed once the layout matched (119 devices and 58 nets on each side).
+**LVS refused the estimated wire loads again.** The reworked device list carried estimates for the rails and the plates. They were removed once the layout matched, and again after the review cases were merged (129 devices on each side).
 
-**A feed came 0.35 um from its own stub.** After the rows were reordered, the TOP_A feed stood 0.35 um from the TopMetal1 stub of the same net, which the deck reports as a notch (TM1.b). The slice PMOS now comes ahead of the feeds in the first row, which moves every feed clear of the stubs and straps.
+**A feed came 0.35 um from its own stub.** After the rows were reordered, the TOP_A feed stood 0.35 um from the TopMetal1 stub of the same net, which the deck reports as a notch (TM1.b). The slice PMOS now comes ahead of the feeds in the first row. When the longer first row put the TOP_B feed 1.15 um from its stub, the script was changed to join a feed to any stub of its own net closer than 5 um, across the bus.
 
-**The first drawing slowed the drive at slow.** With the rows in their old order the extracted core delivered 311 uA at slow with the charging plate 110 mV below VDD, against 412 uA and 10.6 mV on the schematic. PHB carried 72 fF on its 0.5/1 um inverter because the start-doubler drivers sat in the first row, SG carried 47 fF on its 2 um inverter two rows from the kick request, and GN carried 47 fF because the VW pair sat at the outer end. The rows now follow the drive chain: the phase inverter sits with the request gates and the start-doubler drivers, the gate sense with the kick request, and the bootstrap node (VW pair, bootstrap capacitor, refresh PMOS, charge switch and slice switch) next to the spine. This brought PHB to 24 fF, SG to 12 fF and GN to 36 fF.
+**The first drawing slowed the drive at slow.** With the rows in their old order the extracted core delivered 311 uA at slow with the charging plate 110 mV below VDD, against 412 uA and 10.6 mV on the schematic. PHB carried 72 fF on its 0.5/1 um inverter because the start-doubler drivers sat in the first row, SG carried 47 fF on its 2 um inverter two rows from the kick request, and GN carried 47 fF because the VW pair sat at the outer end. The rows now follow the drive chain: the phase inverter sits with the request gates and the start-doubler drivers, the gate sense with the kick request, and the bootstrap node (VW pair, bootstrap capacitor, refresh PMOS, charge switch and slice switch) next to the spine. This brought PHB to 24 fF, SG to 12 fF and GN to 36 fF. The merged review cases added the refresh-well switches, a 75 fF capacitor on each sense node (SG, SK) and the start doubler's own well (XW), and the first row now takes 122 um, so that the output switch stays in it.
 
 **Wider request gates and shifter pull-ups made it worse.** Request NMOS of 1 um and level-shifter pull-ups of 3 um moved the kick 0.14 ns earlier, but their larger switched charge pulled VAUX down by 60 mV, so the charging plate ended 80 mV below VDD instead of 67 mV. The GP shifter alone at 3 um gave the same result. Neither change was kept. A second floorplan with both gate drivers next to the fold into the first row moved the wiring from GP onto GPON, SG and K and saved nothing.
 
 **The wiring on the VAUX nets costs the drive its margin.** The nets that swing to VAUX (GP, GPD, LSG, LSGN, K, KD, LSK and LSKN) carry about 225 fF of wiring in each half, which loads the driver rail. VAUX sits at 1.63 to 1.80 V at slow instead of 1.79 to 1.94 V, every thick-oxide pull-up is slower, the GN peak falls from 2.47 to 2.25 V and the kick comes 4.8 ns after the phase edge instead of 2.8 ns. With these wiring capacitors deleted from the extracted netlist, the pump_start run at slow starts and gives 398 uA and 22.8 mV. A 14 um bootstrap capacitor (12 um now), which restores the kick ratio lost to the wiring on GN, gave 375 uA and 45.6 mV and kept the top plates 17 mV below VW. It was not kept, because the row stays open with it.
 
-**The extracted core does not start at slow.** In the pump_start run at slow, from discharged rails, VAUX stops at 1.14 V with the output held at 1.1 V or 1.8 V. The start doubler's top plates swing only between 0.40 and 1.48 V, because xp loads them into VAUX and xn can't refresh them to VDD, and at 1.14 V the kick chain never lifts K. The schematic starts and has VAUX at 1.45 V after 200 ns. The pump run at 1.1 V finds no operating point on the extracted core: gmin stepping, source stepping and the transient start all fail. Without the initial condition on VOUT it converges, but into the same stalled state, and the pump delivers nothing.
+**The extracted core does not start at slow.** In the pump_start run at slow, from discharged rails, VAUX stops at 1.14 V with the output held at 1.1 V or 1.8 V. The start doubler's top plates swing only between 0.40 and 1.48 V, because xp loads them into VAUX and xn can't refresh them to VDD, and at 1.14 V the kick chain never lifts K. The schematic starts and has VAUX at 1.45 V after 200 ns. The pump run at 1.1 V finds no operating point on the extracted core: gmin stepping, source stepping and the transient start all fail. Without the initial condition on VOUT it converges, but into the same stalled state, and the pump delivers nothing. In trials on the extracted netlist, a start unit of 60 um (5.4 pF) started the pump (358 uA and 65 mV at 1.8 V), and start switches twice as wide did not.
+
+**Extracted against schematic after the merge.** The pump bench of `signoff/doubler.toml` was run with `signoff sim signoff/doubler.toml pump --corner slow --at vhold=1.1,1.8` and the same at fast, once as configured (extracted core) and once with `--schematic`. Each call also runs the two offset points of the near-VDD and test-mode rows, so it makes three ngspice runs on one thread each. The extracted netlist adds 532 wiring capacitors (3.17 pF) to the core's 129 devices.
+
+| Corner, output | Delivered, schematic (uA) | Delivered, extracted (uA) | Charging plate, schematic (mV) | Charging plate, extracted (mV) | Top plate above VW, extracted (V) |
+|---|---|---|---|---|---|
+| slow, 1.8 V | 376.4 | 330.9 | 14.6 | 51.7 | -0.029 |
+| slow, 1.1 V | 757.3 | 0.01 | 22.0 | no transfer | 0.069 |
+| fast, 1.8 V | 1197.7 | 1166.4 | 13.3 | 39.8 | 0.096 |
+| fast, 1.1 V | 1732.4 | 1734.7 | 16.6 | 51.2 | 0.071 |
+
+| Call | Schematic | Extracted |
+|---|---|---|
+| slow, 1.8 V (three runs) | 44 s | 115 s |
+| slow, 1.1 V (three runs) | 40 s | 110 s |
+| fast, 1.8 V (three runs) | 61 s | 123 s |
+| fast, 1.1 V (three runs) | 59 s | 135 s |
+
+On the schematic the top plates stay 0.09 to 0.19 V below VW, and on the extracted core they rise up to 96 mV above it at fast, because VW follows the lower GN peak. The schematic run 0.2 V below 2VDD at slow finds no operating point (the transient start fails), which the extracted core does not share. On the extracted core pump_start at slow still stops with VAUX at 1.0 V after the merge.
+
