@@ -75,7 +75,7 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 | clock_gen | xschem | gates CLK in power-down, makes the comparator's sample pulse on both edges, advances the pump phase while FIRE is high |
 | comparator | xschem | StrongARM with an NMOS input pair and a return-to-zero output, held in reset while SAMPLE is low |
 | control | xschem | FIRE, DISCHARGE and PRECHARGE from DECIDE, TEST and PD |
-| pump_core | xschem | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches on a well rail above every top plate, a driver rail fed by a slice of each half, and local break-before-make ordering |
+| pump_core | xschem, Magic | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches on a well rail above every top plate, a driver rail fed by a slice of each half, and local break-before-make ordering |
 | divider | xschem | rhigh divider with MIM speed-up capacitors, and equal MIM unit cells on VREF |
 | reservoir | xschem | 380 pF output capacitor, hv discharge switch and hv precharge PMOS on a switched n-well |
 | doubler | SPICE | top level that connects the leaves |
@@ -88,7 +88,7 @@ xschem builds the netlists that the benches use (`make netlists`): `build/netlis
 
 ![Drawn pump core](doc/pump_core_layout.png)
 
-The pump core is drawn by `layout/pump_core.tcl`, a Magic script that uses the kit's own generators for every transistor and MIM unit. The eight flying-capacitor units sit at the bottom in four columns (A B A B), two units high. Above them the two halves are mirror images about the VOUT spine, each folded into five rows, and the shared devices (well-rail selector, power-down detect and the 2 pF rail capacitor) take the top row. Each row has a routing channel below it, with one Metal3 track for each net and a Metal4 riser from every terminal. Each thick-oxide PMOS well has its own substrate guard ring.
+The pump core is drawn by `layout/pump_core.tcl`, a Magic script that uses the kit's own generators for every transistor and MIM unit. The twelve 3.5 pF units sit at the bottom in four columns (A B A B), three units high. The flying capacitors take the upper two rows, and the lowest row holds the driver slices in the inner columns and the start doubler in the outer ones. Above them the two halves are mirror images about the VOUT spine, each folded into four rows that follow the drive chain, and the shared devices (the VAUX start switches, the VMAX selector and the VAUX and VW capacitors) take the top row. Each row has a routing channel below it, with one Metal3 track for each net and a Metal4 riser from every terminal. Each thick-oxide PMOS well has its own substrate guard ring.
 
 To add or remove a device in a half, you edit its line in the list `half` of the script (or `common` for a shared device). A `{row}` line starts a new row. The tracks, risers and row ends are derived from the list, so nothing else needs to change. The device list in `cells/src/pump_core.cir` must change with it, because LVS compares the two.
 
@@ -96,10 +96,10 @@ To add or remove a device in a half, you edit its line in the list `half` of the
 
 | Figure | Value |
 |---|---|
-| Area | 107,200 um2 (278 by 386 um) |
-| Extracted wiring | 2.46 pF, capacitance only |
-| Pump delivery into 1.8 V at slow, extracted (schematic) | 308 uA (366 uA) |
-| Charging plate below VDD at slow, extracted (schematic) | 79 mV (5.2 mV) |
+| Area | 161,300 um2 (377 by 428 um) |
+| Extracted wiring | 3.17 pF, capacitance only |
+| Pump delivery into 1.8 V at slow, extracted (schematic) | 331 uA (376 uA) |
+| Charging plate below VDD at slow, extracted (schematic) | 52 mV (15 mV) |
 | LU.b and wide-line spacing violations | 0 |
 
 ## Testbenches
