@@ -27,7 +27,12 @@ cells/%.sch cells/%.sym: cells/src/%.cir tools/draw_schematic.py
 # netlist every leaf cell with the kit's xschemrc. build/netlist/CELL.spice holds the cell's own
 # subcircuit only; the gates that it places go to build/netlist/gates, one file a gate, and
 # signoff includes those once in every deck ([spice] include in signoff/doubler.toml)
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/lvs/pump_core.spice
+
+# drop the estimated wire loads for LVS, because the layout carries its own wiring
+build/netlist/lvs/%.spice: build/netlist/%.spice
+	@mkdir -p build/netlist/lvs
+	grep -v '^C' $< >$@
 
 build/netlist/%.spice: cells/%.sch cells/%.sym $(GATES)
 	@rm -rf build/netlist/$*.parts && mkdir -p build/netlist/$*.parts build/netlist/gates $(HOME)/.xschem

@@ -23,11 +23,12 @@ Vload vout load 0
 Bload load 0 i={iload}*0.5*(1+tanh((v(load)-0.2)/0.05))
 
 * start with the precharge timer run out and TL cleared, under load just below the threshold
-* Without load the pump fires only about every 2 us. The run starts just above the
-* threshold, so that no catch-up burst falls in the window, and runs 6 us to hold
-* two whole packet intervals. Under load 1.6 us hold 12 to 25 packets after the 0.6 us settling.
-.param vstart={iload < 1u ? 1.803 : 1.79}
-.param tstop={iload < 1u ? 6u : 1.6u}
+* Without load the pump fires only about every 2 us. The operating point leaves the
+* pump's drive rails unpumped, so the first packet is twice the steady one. The run
+* starts below the threshold so that this packet comes at the first edge, and runs
+* 9 us so that its last three firings hold two steady packet intervals. Under load 1.6 us hold 12 to 25 packets after the 0.6 us settling.
+.param vstart={iload < 1u ? 1.785 : 1.79}
+.param tstop={iload < 1u ? 9u : 1.6u}
 .param tstep={iload < 1u ? 100p : 200p}
 .ic v(vout)={vstart} v(xdut.xctl.timer)={vdd} v(xdut.xctl.tl)=0
 

@@ -2,27 +2,32 @@
 .subckt pump_core VDD VSS VOUT PH_A PH_B
 * driver rail VAUX, fed by the slices below, about 2VDD less the driver load
 XCaux VAUX VSS cap_cmim w=51.6u l=51.6u ; 4 pF holds VAUX between slice packets
+Cvaux VAUX VSS 50f ; estimate: VAUX wiring
 * well rail VW, the higher bootstrap peak, above every top plate
 XMw_A VW GN_B GN_A VW sg13_hv_pmos w=2u l=0.45u ng=1 ; on while GN_A is kicked and GN_B refreshed
 XMw_B VW GN_A GN_B VW sg13_hv_pmos w=2u l=0.45u ng=1
 XCw VW VSS cap_cmim w=18u l=18u ; 0.5 pF, only well leakage and junction charge to hold
+Cvw VW VSS 30f ; estimate: VW wiring
 * start of VAUX from VDD or VOUT while VW is still low
 XMsv VAUX VW VDD VAUX sg13_hv_pmos w=16u l=0.45u ng=4 ; off once VW is above VAUX
 XMst VAUX VW VMAX VAUX sg13_hv_pmos w=2u l=0.45u ng=1 ; lets the output switches open with VOUT held high
 XMm1 VMAX VOUT VDD VMAX sg13_hv_pmos w=2u l=0.45u ng=1 ; VMAX, the higher of VDD and VOUT
 XMm2 VMAX VDD VOUT VMAX sg13_hv_pmos w=2u l=0.45u ng=1
+Cvmax VMAX VSS 30f ; estimate: VMAX wiring
 * start doubler in the VDD domain, cross-coupled, driven from the phases
 XMxd1_A XBA PHB_A VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XMxd2_A XBA PHB_A VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
 XCx_A XA XBA cap_cmim w=48.3u l=48.3u ; 3.5 pF unit, lifts VAUX to 1.4 V at slow before the VAUX logic runs
 XMxn_A XA XB VDD VSS sg13_hv_nmos w=20u l=0.45u ng=4
 XMxp_A VAUX XB XA XW sg13_hv_pmos w=16u l=0.45u ng=4 ; well on the higher plate, as VAUX lags XA by up to VDD at the first edges
+Cxa XA VSS 20f ; estimate: start doubler top-plate wiring
 XMxw_A XW XB XA XW sg13_hv_pmos w=1u l=0.45u ng=1
 XMxd1_B XBB PHB_B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XMxd2_B XBB PHB_B VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
 XCx_B XB XBB cap_cmim w=48.3u l=48.3u
 XMxn_B XB XA VDD VSS sg13_hv_nmos w=20u l=0.45u ng=4
 XMxp_B VAUX XA XB XW sg13_hv_pmos w=16u l=0.45u ng=4
+Cxb XB VSS 20f ; estimate: start doubler top-plate wiring
 XMxw_B XW XA XB XW sg13_hv_pmos w=1u l=0.45u ng=1
 * half A
 * phase inverse
@@ -86,6 +91,7 @@ XMnw1_A NR_A GN_A VDD NR_A sg13_hv_pmos w=1u l=0.45u ng=1 ; refresh well to VDD 
 XMnw2_A NR_A VDD GN_A NR_A sg13_hv_pmos w=1u l=0.45u ng=1 ; and to GN while GN is kicked above VDD
 * driver slice, switched with the main plate, feeding VAUX
 XCs_A XS_A BOT_A cap_cmim w=48.3u l=48.3u ; 3.5 pF unit
+Cxs_A XS_A VSS 20f ; estimate: slice top-plate wiring
 XMsn_A XS_A GN_A VDD VSS sg13_hv_nmos w=10u l=0.45u ng=2
 XMsp_A VAUX GP_A XS_A VW sg13_hv_pmos w=10u l=0.45u ng=2
 * output switch
@@ -95,6 +101,8 @@ XC1a_A TOP_A BOT_A cap_cmim w=48.3u l=48.3u ; 3.5 pF unit, top plate on the swit
 XC1b_A TOP_A BOT_A cap_cmim w=48.3u l=48.3u
 XC1c_A TOP_A BOT_A cap_cmim w=48.3u l=48.3u
 XC1d_A TOP_A BOT_A cap_cmim w=48.3u l=48.3u
+Ctop_A TOP_A VSS 100f ; estimate: top-plate wiring
+Cbot_A BOT_A VSS 150f ; estimate: Metal5 bottom plate to substrate
 * half B
 * phase inverse
 XMphn_B PHB_B PH_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -157,6 +165,7 @@ XMnw1_B NR_B GN_B VDD NR_B sg13_hv_pmos w=1u l=0.45u ng=1
 XMnw2_B NR_B VDD GN_B NR_B sg13_hv_pmos w=1u l=0.45u ng=1
 * driver slice, switched with the main plate, feeding VAUX
 XCs_B XS_B BOT_B cap_cmim w=48.3u l=48.3u ; 3.5 pF unit
+Cxs_B XS_B VSS 20f ; estimate: slice top-plate wiring
 XMsn_B XS_B GN_B VDD VSS sg13_hv_nmos w=10u l=0.45u ng=2
 XMsp_B VAUX GP_B XS_B VW sg13_hv_pmos w=10u l=0.45u ng=2
 * output switch
@@ -166,4 +175,6 @@ XC1a_B TOP_B BOT_B cap_cmim w=48.3u l=48.3u ; 3.5 pF unit, top plate on the swit
 XC1b_B TOP_B BOT_B cap_cmim w=48.3u l=48.3u
 XC1c_B TOP_B BOT_B cap_cmim w=48.3u l=48.3u
 XC1d_B TOP_B BOT_B cap_cmim w=48.3u l=48.3u
+Ctop_B TOP_B VSS 100f ; estimate: top-plate wiring
+Cbot_B BOT_B VSS 150f ; estimate: Metal5 bottom plate to substrate
 .ends
