@@ -27,7 +27,12 @@ cells/%.sch cells/%.sym: cells/src/%.cir tools/draw_schematic.py
 # netlist every leaf cell with the kit's xschemrc. build/netlist/CELL.spice holds the cell's own
 # subcircuit only; the gates that it places go to build/netlist/gates, one file a gate, and
 # signoff includes those once in every deck ([spice] include in signoff/doubler.toml)
-netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/lvs/pump_core.spice
+netlists: $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/full/%.spice) build/netlist/lvs/pump_core.spice
+
+# join each cell with the gate subcircuits for the sign-off schematic check, which reads one file a cell
+build/netlist/full/%.spice: $(CELLS:%=build/netlist/%.spice)
+	@mkdir -p build/netlist/full
+	cat build/netlist/$*.spice build/netlist/gates/*.spice >$@
 
 # drop the estimated wire loads for LVS, because the layout carries its own wiring
 build/netlist/lvs/%.spice: build/netlist/%.spice

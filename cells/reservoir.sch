@@ -7,17 +7,17 @@ E {}
 T {Output reservoir} -200 -420 0 0 0.6 0.6 {}
 T {380 pF on VOUT, the discharge switch, and the wake precharge from VDD through an hv PMOS whose n-well and gate-off level follow the higher of VDD and VOUT (VMAXR).} -200 -360 0 0 0.25 0.25 {}
 T {precharge level shifter to the well rail} -200 -300 0 0 0.3 0.3 {}
-T {precharge gate driver, off level at VOUT} 440 -300 0 0 0.3 0.3 {}
+T {precharge gate driver, off level follows the well rail} 440 -300 0 0 0.3 0.3 {}
 T {precharge switch} 1040 -300 0 0 0.3 0.3 {}
 T {well rail, the higher of VDD and VOUT} 1800 -300 0 0 0.3 0.3 {}
 T {discharge switch} -200 200 0 0 0.3 0.3 {}
 T {reservoir capacitor, 16 x 23.7 pF} 440 200 0 0 0.3 0.3 {}
 T {strong enough to flip the latch at 1.08 V} 80 20 0 0 0.2 0.2 {}
-T {turns the precharge off before the pump lifts VOUT above VDD; pulls up from VOUT, because the well rail alone sagged below VDD while VOUT sat between VDD and VDD plus a threshold} 600 -75 0 0 0.2 0.2 {}
+T {turns the precharge off before the pump lifts VOUT above VDD} 600 -75 0 0 0.2 0.2 {}
 T {about 1 pF of precharge gate} 600 75 0 0 0.2 0.2 {}
 T {estimate: precharge gate route} 820 50 0 0 0.2 0.2 {}
 T {at slow and 200 uA, VOUT is within 50 mV of VDD after 0.31 us of the 0.64 us precharge} 1140 20 0 0 0.2 0.2 {}
-T {2 pF holds the rail while the precharge gate charges and VOUT is near VDD, where neither selector conducts} 2420 -120 0 0 0.2 0.2 {}
+T {8 pF holds the rail while the precharge gate charges and VOUT is near VDD, where neither selector conducts; 2 pF let it sag to 0.78 V after a supply ramp at slow, and the precharge switch conducted back} 2420 -120 0 0 0.2 0.2 {}
 T {estimate: well rail wiring and n-well} 2420 -90 0 0 0.2 0.2 {}
 T {0.6 kohm at slow, 380 pF empties in about 1 us} 20 285 0 0 0.2 0.2 {}
 T {380 pF keeps one packet under 30 mV at 1.32 V} 480 600 0 0 0.2 0.2 {}
@@ -30,7 +30,7 @@ N 60 10 80 10 {}
 N 60 -10 480 -10 {lab=LSY}
 N 480 -60 480 60 {lab=LSY}
 N 520 -30 520 30 {lab=PG}
-N 520 -110 520 -90 {lab=VOUT}
+N 520 -140 520 -90 {lab=VMAXR}
 N 520 -60 580 -60 {lab=VMAXR}
 N 580 -140 580 -60 {lab=VMAXR}
 N 520 90 520 140 {lab=VSS}
@@ -125,11 +125,10 @@ C {capa.sym} 800 60 0 0 {name=Cpg m=1 value=40f footprint=1206 device="wire esti
 C {lab_wire.sym} 950 0 0 0 {name=l5 lab=PG}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -60 0 0 {name=Mpre w=360u l=0.45u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -110 0 0 {name=l6 lab=VDD}
-C {lab_pin.sym} 520 -110 0 0 {name=l20 lab=VOUT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -60 2 1 {name=Mw1 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2140 -60 2 0 {name=Mw2 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1860 0 0 0 {name=l7 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 2260 -80 0 0 {name=Cw w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2260 -80 0 0 {name=Cw w=73u l=73u m=1 model=cap_cmim spiceprefix=X}
 C {capa.sym} 2340 -80 0 0 {name=Cvmaxr m=1 value=20f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 2380 -20 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -80 300 0 0 {name=Mdis w=10u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -90,7 +90,7 @@ The plan of the doubler was reviewed before design work by working concrete case
    * - C4
      - control had no power-up state. With TL high and DONE low after a supply ramp, PRECHARGE and DISCHARGE were on together (511 uA at tt until the first DECIDE, for ever with CLK stopped), and with DONE high the precharge was skipped.
      - medium
-     - The precharge counter is replaced by an RC timer (1 Mohm rhigh, 0.8 pF MIM) that powers up empty, so DONE is low after every ramp, and TL is cleared while DONE is low. A start-up run at slow that stopped at 1.39 V was traced to a second cause in the reservoir: its well rail sagged below VDD while VOUT sat between VDD and VDD plus a threshold, so the precharge switch conducted backwards. Its gate driver now pulls up from VOUT.
+     - The precharge counter is replaced by an RC timer (1 Mohm rhigh, 0.8 pF MIM) that powers up empty, so DONE is low after every ramp, and TL is cleared while DONE is low. A start-up run at slow that stopped at 1.39 V was traced to a second cause in the reservoir: its well rail sagged below VDD while VOUT sat between VDD and VDD plus a threshold, so the precharge switch conducted backwards. The rail capacitor went from 2 to 8 pF. A pull-up of the precharge gate from VOUT was tried first and drew 690 uA in power-down at fast, where VOUT is held at 0 V, so it was removed.
      - Rows control_powerup and control_powerup_state in CI: a supply ramp with DECIDE held low (clock stopped) from each of the four forced states of DONE and TL, every corner. The counter design fails this bench. Row startup in CI.
    * - C6
      - CI took 47.6 minutes on 8 cores and 280 CPU minutes, too long for a 2-core machine.
