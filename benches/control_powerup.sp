@@ -37,12 +37,7 @@ meas tran done_end find v(xdut.done) at=2.9u > /dev/null
 meas tran dis_end find v(discharge) at=2.9u > /dev/null
 let state_errors = (tl_end gt vth) + (done_end lt vth) + (dis_end gt vth)
 
-* time the precharge from the end of the ramp
-meas tran t_pre when v(precharge)=$&vth fall=last > /dev/null
-let precharge_end_us = t_pre*1e6
-
 echo "overlap_ns = $&overlap_ns"
 echo "state_errors = $&state_errors"
-echo "precharge_end_us = $&precharge_end_us"
 .endc
 .end

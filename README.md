@@ -60,7 +60,7 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 
 | Command | Does |
 |---|---|
-| `make regulation` | installs the Python packages, builds the netlists and runs the regulation bench at the typical corner with 0, 100 and 200 uA (about 15 minutes on three cores) |
+| `make regulation` | installs the Python packages, builds the netlists and runs the regulation bench at the typical corner with 0, 100 and 200 uA (about 10 minutes on three cores) |
 | `make test` | installs the Python packages, builds the netlists and runs the tests of the measurements |
 | `make layout` | draws the pump core from `layout/pump_core.tcl` into `build/layout/pump_core.mag` and `.gds` (a few seconds) |
 | `make rules` | runs the own LU.b and wide-line spacing scripts on the drawn core |
@@ -74,25 +74,25 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 |---|---|---|
 | clock_gen | xschem | gates CLK in power-down, makes the comparator's sample pulse on both edges, advances the pump phase while FIRE is high |
 | comparator | xschem | StrongARM with an NMOS input pair and a return-to-zero output, held in reset while SAMPLE is low |
-| control | xschem | FIRE, DISCHARGE and PRECHARGE from DECIDE, TEST and PD |
-| pump_core | xschem, Magic | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches on a well rail above every top plate, a driver rail fed by a slice of each half, and local break-before-make ordering |
+| control | xschem | FIRE, DISCHARGE and PRECHARGE from DECIDE, TEST and PD, with an RC precharge timer that powers up empty |
+| pump_core | generated xschem, Magic | two 14 pF halves with bootstrapped hv NMOS charge switches, hv PMOS output switches on a well rail above every top plate, a driver rail fed by a slice of each half, and local break-before-make ordering |
 | divider | xschem | rhigh divider with MIM speed-up capacitors, and equal MIM unit cells on VREF |
-| reservoir | xschem | 380 pF output capacitor, hv discharge switch and hv precharge PMOS on a switched n-well |
+| reservoir | xschem | 380 pF output capacitor, hv discharge switch and hv precharge PMOS on a switched n-well held by 8 pF |
 | doubler | SPICE | top level that connects the leaves |
 
 clock_gen, comparator, control, divider and reservoir are drawn in xschem, and their committed schematics are the source: devices joined by wires, grouped by function, with the reason for each size beside its device. Repeated logic is placed from small drawn gate cells under `cells/gates/` (inv, nand2, nor2, nor3, aoi22, tgate, lshift_up), whose transistor sizes are symbol parameters. pump_core is still generated from its device list under `cells/src/` by `tools/draw_schematic.py` (`make schematics`) until it is redrawn.
 
-xschem builds the netlists that the benches use (`make netlists`): `build/netlist/CELL.spice` holds the cell's own subcircuit, and `build/netlist/gates/` one file a gate, which the sign-off configuration includes once in every deck. `make compare OLD=folder` flattens each cell and compares it device by device with earlier netlists in netgen, to show that a redraw left the circuit unchanged.
+xschem builds the netlists that the benches use (`make netlists`): `build/netlist/CELL.spice` holds the cell's own subcircuit, and `build/netlist/gates/` one file a gate, which the sign-off configuration includes once in every deck. `build/netlist/full/` joins each cell with the gates for the sign-off schematic check, and `build/netlist/lvs/pump_core.spice` is the pump core without its estimated wire loads, for LVS. `make compare OLD=folder` flattens each cell and compares it device by device with earlier netlists in netgen, to show that a redraw left the circuit unchanged.
 
 ## Pump core layout
 
 ![Drawn pump core](doc/pump_core_layout.png)
 
-The pump core is drawn by `layout/pump_core.tcl`, a Magic script that uses the kit's own generators for every transistor and MIM unit. The twelve 3.5 pF units sit at the bottom in four columns (A B A B), three units high. The flying capacitors take the upper two rows, and the lowest row holds the driver slices in the inner columns and the start doubler in the outer ones. Above them the two halves are mirror images about the VOUT spine, each folded into four rows that follow the drive chain, and the shared devices (the VAUX start switches, the VMAX selector and the VAUX and VW capacitors) take the top row. Each row has a routing channel below it, with one Metal3 track for each net and a Metal4 riser from every terminal. Each thick-oxide PMOS well has its own substrate guard ring.
+The figures in the table come from `signoff sim` runs of the pump bench on the extracted and the schematic core. The pump core is drawn by `layout/pump_core.tcl`, a Magic script that uses the kit's own generators for every transistor and MIM unit. The twelve 3.5 pF units sit at the bottom in four columns (A B A B), three units high. The flying capacitors take the upper two rows, and the lowest row holds the driver slices in the inner columns and the start doubler in the outer ones. Above them the two halves are mirror images about the VOUT spine, each folded into four rows that follow the drive chain, and the shared devices (the VAUX start switches, the VMAX selector and the VAUX and VW capacitors) take the top row. Each row has a routing channel below it, with one Metal3 track for each net and a Metal4 riser from every terminal. Each thick-oxide PMOS well has its own substrate guard ring.
 
 To add or remove a device in a half, you edit its line in the list `half` of the script (or `common` for a shared device). A `{row}` line starts a new row. The tracks, risers and row ends are derived from the list, so nothing else needs to change. The device list in `cells/src/pump_core.cir` must change with it, because LVS compares the two.
 
-`signoff run signoff/pump_core.toml` signs off the core alone: KLayout DRC, LVS with Magic and netgen, capacitance extraction, the planted layout fault, and the delivery row of the pump bench on the extracted core at all three corners. In `signoff/doubler.toml` the core has its layout key, so every row of the doubler simulates the extracted core.
+`signoff run signoff/pump_core.toml` signs off the core alone: KLayout DRC, LVS with Magic and netgen, capacitance extraction, the planted layout fault, and the delivery row of the pump bench on the extracted core at all three corners. The doubler configuration still simulates the schematic core with its estimated wire loads. On the extracted core the drive misses its rows at slow (table below), because about 225 fF a half of wiring on the nets that swing to VAUX loads the driver rail, and a whole-doubler run on it costs 1.8 times the CPU time. This is listed in `signoff/pending`.
 
 | Figure | Value |
 |---|---|
@@ -100,24 +100,28 @@ To add or remove a device in a half, you edit its line in the list `half` of the
 | Extracted wiring | 3.17 pF, capacitance only |
 | Pump delivery into 1.8 V at slow, extracted (schematic) | 331 uA (376 uA) |
 | Charging plate below VDD at slow, extracted (schematic) | 52 mV (15 mV) |
+| Pump delivery into 1.1 V at slow, extracted (schematic) | 0.01 uA (757 uA) |
+| Top plate above its n-well at fast, extracted (schematic) | +96 mV (-0.14 V) |
 | LU.b and wide-line spacing violations | 0 |
 
 ## Testbenches
 
 | Bench | Runs | Prints |
 |---|---|---|
-| regulation | whole doubler with 0, 100 or 200 uA, 3 us under load and 6 us without | vout_avg, vout_pp_mv, idd_ua, efficiency_pct, firings, window_us |
-| wake | power-down released at 0.3 us, 200 uA | settle_us, top_min_v |
-| startup | VDD ramp from 0.1 to 2.1 us, 200 uA | settle_us, top_min_v |
+| regulation | whole doubler with 0, 100 or 200 uA, 1.6 us at 200 ps steps under load and 9 us at 100 ps without | vout_avg, vout_pp_mv, idd_ua, efficiency_pct, firings, window_us |
+| wake | power-down released at 0.3 us, 200 uA, 4 us | settle_us, top_min_v |
+| startup | VDD ramp from 0.1 to 2.1 us, 200 uA, 4.5 us | settle_us, top_min_v |
 | step | 0 to 200 uA and back | error_mv |
 | testmode | TEST high with 50 and 200 uA, then TEST low | rout_ohm, vout_exit_v |
 | powerdown | PD high with CLK running | idd_ua |
 | pump | pump_core alone, VOUT held at 1.8 V, 500 ns, figures over the last 200 ns | delivered_ua, shortfall_mv, top_min_v, top_well_max_v, hv_max_v, reverse_pct |
 | pump_start | as pump, with GN_A, GN_B, VAUX and VW at 0 V at the start, 800 ns | the same figures |
 | pump_leak | pump_core alone, both phases low | idd_na, iout_na |
+| pump_powerup | pump_core alone, VDD ramped over 1 us with both phases low, phases released at 1.2 us | junction_fwd_v, gn_low_v, lv_max_v |
+| control_powerup | control alone, VDD ramped with DECIDE low, from each forced state of DONE and TL | overlap_ns, state_errors, precharge_end_us |
 | comparator, clock_gen, control | one block alone | delays, currents and logic checks |
 
-Without load the pump fires only about every 2 us, so a fixed window would often hold no packet and read the supply current low. The no-load run starts with VOUT just above the threshold and is averaged over its last three firings, which are two whole packet intervals with one packet from each half. The measurement fails when fewer firings are found. Under load the window runs from the first firing after 0.6 us to the last one.
+Without load the pump fires only about every 2 us, so a fixed window would often hold no packet and read the supply current low. The operating point leaves the pump's drive rails unpumped, so the first packet is twice the steady one. The no-load run therefore starts with VOUT below the threshold, takes that packet at the first edge, runs 9 us and is averaged over its last three firings, which are two whole packet intervals with one packet from each half. The measurement fails when fewer firings are found. Under load the window runs from the first firing after 0.6 us to the last one.
 
 ## Further reading
 
