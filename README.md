@@ -14,34 +14,46 @@ A regulated push-pull charge-pump voltage doubler for IHP SG13G2, built from tra
 
 ## Results
 
-Every figure below comes from a transient simulation of the schematic netlists (no layout is drawn yet), made by the `signoff run signoff/doubler.toml` of CI on 2026-12-25. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs) and fast (ff, 1.32 V, 85 C, MIM wcs). A row that is not met is listed in `signoff/pending` with its reason.
+The figures below come from transient simulations of the schematic netlists, with estimated wire loads, made by the `signoff run signoff/doubler.toml` of the CI run on a clean clone on 2026-12-25 (commit "Hold the reservoir well rail with 8 pF"). The pump core is drawn and signs off alone on its extracted netlist (see Pump core layout), but the doubler's rows still simulate its schematic. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs, rhigh wcs) and fast (ff, 1.32 V, 85 C, MIM wcs, rhigh bcs). Every row that is not met is listed in `signoff/pending` with its reason, and the verdict is SIGNOFF OPEN.
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Output at 100 uA, typical | 1.746 to 1.854 V | 1.8062 V | tt | met |
-| Output from 0 to 200 uA | 1.746 to 1.854 V | 1.7985 to 1.8190 V | slow 200 uA, fast 0 uA | met |
-| Output at 100 uA under mismatch, mean and 3 sigma | 1.746 to 1.854 V | 1.7682 to 1.8529 V | tt, 10 samples | met |
-| Ripple, 0 to 200 uA | 50 mV | 45.0 mV | fast, 0 uA | met |
-| Wake to 2% of final, 200 uA | 5 us | 1.14 us at fast, no settling at tt and slow | all | open |
-| Start-up to 2% of final, 200 uA | 5 us | 2.94 us at fast, no settling at tt and slow | all | open |
-| Load step error, 0 to 200 uA | 54 mV | 26.7 mV | fast | met |
-| Output resistance in test mode | 1500 ohm | 754 ohm | slow | met |
-| No-load supply current | 40 uA | 31.7 uA | tt | met |
-| Power-down current | 1 uA | 0.32 uA | fast | met |
+| Output at 100 uA, typical | 1.746 to 1.854 V | 1.7999 V | tt | met |
+| Output from 0 to 200 uA | 1.746 to 1.854 V | 1.7966 to 1.8079 V at tt and fast; 1.498 V at slow and 200 uA, no operating point at slow and 100 uA | all | open |
+| Output at 100 uA under mismatch, mean and 3 sigma | 1.746 to 1.854 V | 1.7729 to 1.8281 V in the run before; one sample of ten stops on 'timestep too small' | tt, 10 samples | open |
+| Ripple, 0 to 200 uA | 50 mV | 29.5 mV (fast) at every run but slow 200 uA (812 mV, out of regulation) | all | open |
+| Wake to 2% of final, 200 uA | 5 us | 2.09 us | slow | met |
+| Start-up to 2% of final, 200 uA | 5 us | no settling within the 4.5 us run at any corner | all | open |
+| Load step error, 0 to 200 uA | 54 mV | 25.3 mV at fast; no operating point at slow | fast | open |
+| Output resistance in test mode | 1500 ohm | met at fast; slow and tt runs stop on convergence (906 ohm at slow outside CI) | all | open |
+| No-load supply current | 40 uA | 36.8 uA | tt | met |
+| Power-down current | 1 uA | 0.35 uA | fast | met |
 | Model against transistors | 2% | not built | | open |
-| Efficiency at 200 uA (stretch) | 65% | 59.8% | tt | missed |
+| Efficiency at 200 uA (stretch) | 65% | 54.3% | tt | missed |
 
-The project adds rows of its own from the review of the plan. All of them are met except the pump's delivery with its output held at 1.1 V, which is -22 uA at slow against 250 uA. That failure is why wake and start-up don't reach regulation at tt and slow, and it is listed in `signoff/pending`.
+The project's own rows come from the reviews of the plan, of the first circuit and of the reworked switch drive. The worst figure of each is given.
 
-| Own row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Charging plate below VDD, pump alone at 1.8 V | 20 mV | 5.3 mV | slow |
-| Pump delivery into 1.8 V | 250 uA | 358 uA | slow |
-| Reverse charge per edge | 2% | 0.0009% | fast |
-| Pump current into a discharged VOUT | 50 nA | 0.14 nA | fast |
-| Output 2 us after TEST falls | 1.746 to 1.854 V | 1.7924 V | slow |
-| Comparator decision, 2 mV overdrive | 2 ns | 1.24 ns | slow |
-| Pump delivery into 1.1 V | 250 uA | -22 uA | slow |
+| Own row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| Charging plate below VDD, pump alone at 1.8 V | 20 mV | 15.5 mV | slow | met |
+| Pump delivery into 1.8 V | 250 uA | 365 uA | slow | met |
+| Pump delivery into 0.2 V and 1.4 V | 250 uA | 675 uA | slow, 1.4 V | met |
+| Pump delivery 20 mV above VDD | 250 uA | 744 uA | slow | met |
+| Pump delivery 0.2 V below 2VDD | positive | 195 uA | slow | met |
+| Pump started from discharged rails | 250 uA | no start at slow | slow | open |
+| Reverse charge per edge | 2% | 5e-14 % | slow | met |
+| Top plate above its n-well | 0 V | -0.10 V | fast | met |
+| Lowest top plate, output at 0.2 V | 0 V | 0.48 V | fast | met |
+| hv terminal pair, test mode | 3.3 V | 3.04 V | fast | met |
+| Forward junction after power-up | 0.3 V | 1.10 V | tt, 1.8 V | open |
+| Bootstrap node below VDD after power-up | 0.3 V | 1.25 V | fast | open |
+| Thin-oxide terminal pair after power-up | 1.32 V | 1.37 V | fast | open |
+| Pump current into a discharged VOUT | 50 nA | 0.047 nA | fast | met |
+| Lowest top plate after wake | -0.3 V | -0.002 V | slow | met |
+| Comparator decision, 2 mV overdrive | 2 ns | 1.51 ns | slow | met |
+| Precharge and discharge on together after a ramp, four power-up states | 0 ns | 0 ns | every corner | met |
+
+CI took 19.6 minutes of wall time and 112.5 CPU minutes (user time of `time .ci/run` on 8 cores) on the run before the last, which voided several long runs early. The last run's figure is in the design review's CI row once recorded.
 
 ## Set-up
 
@@ -66,7 +78,7 @@ The IHP SG13G2 kit must be under `$PDK_ROOT` (default `/opt/pdk`). On a fresh ma
 | `make rules` | runs the own LU.b and wide-line spacing scripts on the drawn core |
 | `make picture` | redraws `doc/pump_core_layout.png` from the built GDS |
 
-`.ci/run` installs the missing tools, builds the drawn core, runs `make rules` and `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It took 50 minutes on 8 cores.
+`.ci/run` installs the missing tools, builds the drawn core, runs `make rules` and `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Its CPU time is recorded above.
 
 ## Design
 
