@@ -14,7 +14,7 @@ A regulated push-pull charge-pump voltage doubler for IHP SG13G2, built from tra
 
 ## Results
 
-The figures below come from transient simulations of the schematic netlists, with estimated wire loads, made by the `signoff run signoff/doubler.toml` of the CI run on a clean clone on 2026-12-25 (commit "Hold the reservoir well rail with 8 pF"). The pump core is drawn and signs off alone on its extracted netlist (see Pump core layout), but the doubler's rows still simulate its schematic. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs, rhigh wcs) and fast (ff, 1.32 V, 85 C, MIM wcs, rhigh bcs). Every row that is not met is listed in `signoff/pending` with its reason, and the verdict is SIGNOFF OPEN.
+The figures below come from transient simulations of the schematic netlists, with estimated wire loads, made by the `signoff run signoff/doubler.toml` of the last CI run on a clean clone on 2026-12-25 (commit "List the rows that the last CI run missed"), except where a row names another run. The pump core is drawn and signs off alone on its extracted netlist (see Pump core layout), but the doubler's rows still simulate its schematic. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs, rhigh wcs) and fast (ff, 1.32 V, 85 C, MIM wcs, rhigh bcs). Every row that is not met is listed in `signoff/pending` with its reason, and the verdict is SIGNOFF OPEN.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ The project's own rows come from the reviews of the plan, of the first circuit a
 | Comparator decision, 2 mV overdrive | 2 ns | 1.51 ns | slow | met |
 | Precharge and discharge on together after a ramp, four power-up states | 0 ns | 0 ns | every corner | met |
 
-CI took 19.6 minutes of wall time and 112.5 CPU minutes (user time of `time .ci/run` on 8 cores) on the run before the last, which voided several long runs early. The last run's figure is in the design review's CI row once recorded.
+The last CI run on a clean clone (commit "List the rows that the last CI run missed", with an empty HOME) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 25.4 minutes of wall time on 8 cores and 165.5 CPU minutes (user time of `time .ci/run`). That is over the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes, so the CI time is not yet met.
 
 ## Set-up
 
