@@ -122,6 +122,10 @@ An independent review of the reworked drive (cases D1 to D5 in the design review
 
 **Start-up stopped at 1.39 V at slow.** With the reworked pump and the RC timer the supply-ramp run at slow reached 1.39 V and stayed there, although the pump fired on every edge. The precharge switch conducted from VOUT back to VDD: the reservoir's well rail ended the ramp at 0.91 V, and charging the 1 pF precharge gate from its 2 pF capacitor pulled it to 0.78 V, below VDD and VOUT, where neither selector PMOS conducts. The precharge gate then sat at 0.78 V. A second pull-up of the gate from VOUT fixed start-up but shorted the well rail to VOUT whenever VOUT was below VDD, and drew 690 uA in power-down at fast (the first CI run of this round). It was removed, and the rail capacitor went from 2 to 8 pF.
 
+**No-load run found two firings in 6 us.** With the reworked drive the operating point leaves VAUX near VOUT and a bootstrap node at 0 V, so the charging half's top plate sits at VOUT and the first packet after it is 42 mV instead of 21 mV. The next firing then comes 4 us later, and the run found too few firings to average. The no-load run now starts below the threshold, takes that packet at the first edge, and runs 9 us.
+
+**Convergence at the clock pin after the step to 200 ps.** The loaded regulation, step and test-mode benches were moved to 200 ps steps after side-by-side runs at one corner each gave the same figures within a tenth of each margin. In the last CI run the tt test-mode run and one mismatch sample stopped with 'timestep too small' at node clk, and the slow regulation, step and test-mode runs found no operating point. These rows are open; whether the step size or the reworked pump causes them has not been separated.
+
 ## Accuracy
 
 **Comparator offset near the whole mismatch budget.** With the cells redrawn, the netlist order changed and so did the fixed-seed draws. The 10-seed comparator_offset run at tt then gave a sigma of 7.72 mV at VFB, about 46 mV (3 sigma) at VOUT, more than the 42 mV of the first run and more than the budget. The input pair went from 3 to 4 um2 (4 um / 1 um, dummies 2 um / 2 um to keep the channel-charge cancellation) and the latch NMOS from 3 to 4.5 um wide. The same run gives 7.17 mV. An 8 um2 pair gave 4.63 mV but made 9 wrong decisions at slow and drew 33 uA at tt, so it was not kept. The comparator bench gives a decision of 1.51 ns at slow and 21.3 uA at tt (16.9 uA before).
