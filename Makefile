@@ -3,26 +3,18 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := clock_gen comparator control pump_core divider reservoir
-# drawn from a device list by tools/draw_schematic.py until they are redrawn in xschem
-GENERATED := pump_core
 GATES := $(wildcard cells/gates/*.sch cells/gates/*.sym)
 # xschem finds the gate symbols (gates/NAME.sym) under cells/ and writes each subcircuit to a file of its own
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory; set split_files 1' -n -s -x -q
 FLATTEN := $(dir $(shell command -v xschem))../share/xschem/flatten.awk
 
-.PHONY: all setup schematics netlists compare layout rules picture test regulation clean
+.PHONY: all setup netlists compare layout extract rules picture plots test regulation clean
 
-# keep the generated schematics and symbols
+# delete no built file as an intermediate
 .SECONDARY:
 
 all: netlists
-
-# draw the generated cells from their device lists
-schematics: $(GENERATED:%=cells/%.sch)
-
-cells/%.sch cells/%.sym: cells/src/%.cir tools/draw_schematic.py
-	python3 tools/draw_schematic.py $< cells
 
 # netlist every leaf cell with the kit's xschemrc. build/netlist/CELL.spice holds the cell's own
 # subcircuit only; the gates that it places go to build/netlist/gates, one file a gate, and
@@ -34,10 +26,15 @@ build/netlist/full/%.spice: $(CELLS:%=build/netlist/%.spice)
 	@mkdir -p build/netlist/full
 	cat build/netlist/$*.spice build/netlist/gates/*.spice >$@
 
-# drop the estimated wire loads for LVS, because the layout carries its own wiring
-build/netlist/lvs/%.spice: build/netlist/%.spice
+# drop the estimated wire loads for LVS, because the layout carries its own wiring.
+# The half goes first and once, so netgen finds pump_half defined before pump_core places it.
+build/netlist/lvs/pump_core.spice: build/netlist/pump_core.spice build/netlist/gates/pump_half.spice
 	@mkdir -p build/netlist/lvs
-	grep -v '^C' $< >$@
+	grep -hv '^C' build/netlist/gates/pump_half.spice build/netlist/pump_core.spice >$@
+
+# pump_half is netlisted with pump_core, which places it twice
+build/netlist/gates/pump_half.spice: build/netlist/pump_core.spice
+build/netlist/pump_core.spice: cells/pump_half.sch cells/pump_half.sym
 
 build/netlist/%.spice: cells/%.sch cells/%.sym $(GATES)
 	@rm -rf build/netlist/$*.parts && mkdir -p build/netlist/$*.parts build/netlist/gates $(HOME)/.xschem
@@ -74,6 +71,14 @@ build/layout/pump_core.mag: layout/pump_core.tcl
 	@grep '^pump_core:' build/layout.log
 	@test -s build/layout/pump_core.gds || (echo "no GDS written, see build/layout.log"; exit 1)
 
+# extract the drawn core, capacitance only, and merge the parallel fingers of each device,
+# which the doubler configuration simulates
+extract: build/extracted/pump_core.merged.spice
+
+build/extracted/pump_core.merged.spice: build/layout/pump_core.mag tools/merge_fingers.py
+	signoff extract signoff/pump_core.toml pump_core --to build/extracted --out build/extract
+	python3 tools/merge_fingers.py build/extracted/pump_core.spice $@
+
 # own rule scripts on the drawn core
 rules: layout
 	python3 tools/rule_latchup.py build/layout/pump_core.gds
@@ -84,6 +89,11 @@ picture: doc/pump_core_layout.png
 
 doc/pump_core_layout.png: build/layout/pump_core.mag tools/plot_layout.py
 	python3 tools/plot_layout.py build/layout/pump_core.gds $@
+
+# datasheet curves from the last sign-off run of the doubler
+plots:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 tools/plot_curves.py build/signoff/doubler/spec doc
 
 # install the Python packages the measurements import
 setup:
@@ -98,3 +108,16 @@ regulation: setup netlists
 
 clean:
 	rm -rf build
+
+.PHONY: model model-bench
+
+# averaged model alone in Icarus, on the figures of the model bench at tt and 100 uA
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/doubler_model.vvp model/doubler_model.sv model/model_tb.sv
+	vvp -n build/model/doubler_model.vvp +VDD=1.2 +F=50e6 +C1=14.03e-12 +C_P=143e-15 +R_C=138.5 +R_T=129.0 \
+	    +T_C=8.49e-9 +T_T=7.10e-9 +I_OUT=100e-6
+
+# model against the open-loop transistors at the typical corner, 50, 100 and 200 uA (about 3.5 CPU minutes)
+model-bench: setup netlists
+	signoff sim signoff/doubler.toml model --corner tt -j 2

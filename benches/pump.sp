@@ -37,7 +37,7 @@ Xrep_b rdrain_b rgate_b rsource_b rwell_b sg13_hv_pmos w=80u l=0.45u ng=16
 .control
 set num_threads=1
 save i(vhold) v(hold) v(vdd) v(vout) v(pha) v(phb) @n.xrep_a.nsg13_hv_pmos[ids] @n.xrep_b.nsg13_hv_pmos[ids]
-save v(xdut.top_a) v(xdut.top_b) v(xdut.xs_a) v(xdut.xs_b) v(xdut.xa) v(xdut.xb) v(xdut.xw) v(xdut.vw) v(xdut.vaux) v(xdut.vmax)
+save v(xdut.top_a) v(xdut.top_b) v(xdut.xs_a) v(xdut.xs_b) v(xdut.xa) v(xdut.xb) v(xdut.xba) v(xdut.xbb) v(xdut.xga) v(xdut.xgb) v(xdut.xw) v(xdut.vw) v(xdut.vaux) v(xdut.vmax)
 save v(xdut.gn_a) v(xdut.gn_b) v(xdut.k_a) v(xdut.k_b) v(xdut.kd_a) v(xdut.kd_b) v(xdut.gp_a) v(xdut.gp_b) v(xdut.gpd_a) v(xdut.gpd_b)
 save v(xdut.lsg_a) v(xdut.lsg_b) v(xdut.lsgn_a) v(xdut.lsgn_b) v(xdut.lsk_a) v(xdut.lsk_b) v(xdut.lskn_a) v(xdut.lskn_b)
 save v(xdut.gpon_a) v(xdut.gpon_b) v(xdut.gponb_a) v(xdut.gponb_b) v(xdut.kon_a) v(xdut.kon_b) v(xdut.konb_a) v(xdut.konb_b)

@@ -26,10 +26,11 @@ Bload load 0 i={iload}*0.5*(1+tanh((v(load)-0.2)/0.05))
 * Without load the pump fires only about every 2 us. The operating point leaves the
 * pump's drive rails unpumped, so the first packet is twice the steady one. The run
 * starts below the threshold so that this packet comes at the first edge, and runs
-* 9 us so that its last three firings hold two steady packet intervals. Under load 1.6 us hold 12 to 25 packets after the 0.6 us settling.
+* 8 us so that its last three firings hold two steady packet intervals. Under load the
+* 0.8 us after the 0.6 us settling hold 10 to 43 packets.
 .param vstart={iload < 1u ? 1.785 : 1.79}
-.param tstop={iload < 1u ? 9u : 1.6u}
-.param tstep={iload < 1u ? 100p : 200p}
+.param tstop={iload < 1u ? 8u : 1.4u}
+.param tstep=200p
 .ic v(vout)={vstart} v(xdut.xctl.timer)={vdd} v(xdut.xctl.tl)=0
 
 .tran {tstep} {tstop}

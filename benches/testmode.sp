@@ -1,7 +1,7 @@
 * Test-mode bench
 .include $ROOT/spice/doubler.spice
 
-* supply and inputs, TEST falls at 3 us
+* supply and inputs, TEST falls at 1.6 us
 Vdd vdd 0 {vdd}
 Vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk clksrc clk 200
@@ -9,7 +9,7 @@ Cclk clk 0 20f ; estimate: clock route to the pin
 Vpd pdsrc 0 0
 Rpd pdsrc pd 200
 Cpd pd 0 20f ; estimate: route to the pin
-Vtest testsrc 0 pwl(0 {vdd} 3u {vdd} 3.0001u 0)
+Vtest testsrc 0 pwl(0 {vdd} 1.6u {vdd} 1.6001u 0)
 Rtest testsrc test 200
 Ctest test 0 20f ; estimate: route to the pin
 Vref refsrc 0 {vref}
@@ -19,14 +19,15 @@ Xdut vdd 0 vout clk vref pd test doubler
 
 * tester load, 50 uA then 200 uA
 Vload vout load 0
-Itest load 0 pwl(0 50u 1.2u 50u 1.21u 200u)
+Itest load 0 pwl(0 50u 0.8u 50u 0.81u 200u)
 
 * start near the open-loop output with the precharge timer run out
 .ic v(vout)={2*vdd-0.1} v(xdut.xctl.timer)={vdd}
-.tran 200p 5.05u
+* 100 ps steps, because at 200 ps the run stopped on 'timestep too small' after TEST fell
+.tran 100p 3.65u
 .control
 set num_threads=1
-save v(vout) v(vdd) v(test) i(vload)
+save v(vout) v(vdd) v(test) v(clk) i(vload)
 run
 write testmode.raw
 .endc

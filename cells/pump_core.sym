@@ -7,20 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 120 {}
-T {@symname} -60 -40 0 0 0.3 0.3 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-L 4 -120 0 -100 0 {}
-T {VDD} -95 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-L 4 -120 20 -100 20 {}
-T {VSS} -95 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=VOUT dir=inout}
-L 4 -120 40 -100 40 {}
-T {VOUT} -95 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=PH_A dir=inout}
-L 4 -120 60 -100 60 {}
-T {PH_A} -95 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=PH_B dir=inout}
-L 4 -120 80 -100 80 {}
-T {PH_B} -95 74 0 0 0.2 0.2 {}
+B 4 -80 -60 80 60 {}
+L 4 -100 -40 -80 -40 {}
+L 4 0 60 0 80 {}
+L 4 80 -40 100 -40 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=VDD dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+B 5 97.5 -42.5 102.5 -37.5 {name=VOUT dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=PH_A dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=PH_B dir=in}
+T {@symname} -50 -25 0 0 0.25 0.25 {}
+T {@name} -80 -80 0 0 0.2 0.2 {}
+T {VDD} -75 -47 0 0 0.15 0.15 {}
+T {VOUT} 40 -47 0 0 0.15 0.15 {}
+T {VSS} 5 45 0 0 0.15 0.15 {}
+T {PH_A} -75 -7 0 0 0.15 0.15 {}
+T {PH_B} -75 33 0 0 0.15 0.15 {}

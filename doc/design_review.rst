@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the doubler was reviewed before design work by working concrete cases through it at the worst corner. A second review of the plan added three cases (N1 to N3), the review of the first circuit added cases C1 to C7, and a review of the reworked switch drive added cases D1 to D5. Each row gives the failing case, its severity, the fix that is in the circuit, and the test or run that covers it. Figures come from schematic simulations, at the corner named.
+The plan of the doubler was reviewed before design work by working concrete cases through it at the worst corner. A second review of the plan added three cases (N1 to N3), the review of the first circuit added cases C1 to C7, a review of the reworked switch drive added cases D1 to D5, and a review of the new precharge switch added cases P1 to P4. Each row gives the failing case, its severity, the fix that is in the circuit, and the test or run that covers it. Figures come from schematic simulations, at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +142,41 @@ The reworked switch drive of pump_core was given to a reviewer who had no part i
      - low
      - None in this round.
      - Row efficiency (stretch) in CI.
+
+Review of the precharge switch
+------------------------------
+
+The reservoir's precharge PMOS, with its n-well and gate-off level on a rail at the higher of VDD and VOUT, conducted from VOUT back to VDD after a supply ramp, because that rail lagged the supply by a threshold or more (see the design notes). The switch was replaced by an hv NMOS follower from VDD to VOUT (200 um, gate on PRECHARGE), which blocks VOUT at any level with its gate at VSS but precharges only to VDD less its threshold. The change was given to a reviewer who had no part in it, with the specification and the plan only. The reviewer simulated the whole doubler and the reservoir alone on the schematic netlists, and the previous reservoir on the same cells for comparison. Its cases follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Start-up at slow with 200 uA: the pump starts with VOUT at 0.25 V and VW at 0.79 V, and on its first edges a top plate dips to -0.306 V (the previous reservoir gave -0.202 V on the same cells). The kick of the first charge phase comes late while VAUX is still at VDD, so the bottom plate falls as the kick is already ending.
+     - medium
+     - None yet. A wider follower (600 um) made it -0.336 V. Holding the first transfers until the drive rails are up, or ordering the bottom-plate fall on the phase as well as on the kick, are the candidate fixes.
+     - Row startup_top_plate (startup bench, every corner), listed in signoff/pending at slow.
+   * - P2
+     - The precharge window (0.72 us at slow, 0.49 us at tt, 0.33 us at fast) now lifts VOUT only to 0.26, 0.44 and 0.62 V under 200 uA, and FIRE stays low for the whole window, so at slow the window buys 0.26 V for 0.72 us of the wake.
+     - low
+     - None. Wake at slow takes 1.97 us against 5 us. The plan's text that the precharge brings VOUT to VDD no longer holds, and the wake budget is now met with the pump lifting VOUT from the follower's level.
+     - Row wake_time (wake bench, every corner).
+   * - P3
+     - Top plates rise above the output PMOS n-well during wake and start-up (0.32 V at PD release at slow, 0.62 V in wake at fast, 0.65 V in start-up at slow, 0.92 V with a 0.1 us ramp at slow). The previous reservoir gives the same, so the change did not cause it.
+     - medium
+     - Open, the same cause as D1 (VW is pumped up by the first transfers).
+     - Row junction_forward (pump_powerup bench) covers the power-up case and is listed in signoff/pending. No row covers wake and start-up yet.
+   * - P4
+     - Reverse conduction and leakage of the NMOS: at fast, 85 C and 1.32 V, 1.77 nA from VDD in power-down and below 0.2 nA from VOUT to VDD at 1.8 V and 2.59 V. hv terminal pairs in test mode at fast reach 2.61 V. PD asserted during the precharge turns PRECHARGE off in 2 to 3 ns, with a peak of 0.25 mA and under 1 pC. An 8 us supply ramp at slow settles 9.36 us after the ramp starts.
+     - none
+     - None needed.
+     - Rows powerdown_current and supply_current in CI.
 
 Recorded runs
 -------------

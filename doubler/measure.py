@@ -1,6 +1,9 @@
 """Waveform measurements"""
 
+import math
+
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 
 # start of the regulation window under load
@@ -182,20 +185,12 @@ def step_error(t, v, load, target, width=100e-9, after=1e-6):
     return worst(errors, "load step")
 
 
-def plateaus(t, current, level, keep=True, tolerance=0.05, hold=0.5e-6):
-    """Last 0.5 us of each interval where current stays within 5% of level (and keep holds)."""
+def plateau_spans(t, current, level, keep=True, tolerance=0.05):
+    """Start and end of each interval where current stays within 5% of level (and keep holds)."""
     near = (np.abs(current - level) <= tolerance * abs(level)) & keep
     starts = np.flatnonzero(near & ~np.concatenate(([False], near[:-1])))
     ends = np.flatnonzero(near & ~np.concatenate((near[1:], [False])))
-    windows = [(t[last] - hold, t[last]) for first, last in zip(starts, ends) if t[last] - t[first] >= hold]
-    if not windows:
-        raise MeasureError(f"the load never holds {level * 1e6:g} uA for {hold * 1e6:g} us")
-    return windows
-
-
-def plateau_means(t, v, current, level, keep=True):
-    """Mean of v over the end of each plateau of current at level."""
-    return [mean(t, v, a, b) for a, b in plateaus(t, current, level, keep)]
+    return [(float(t[first]), float(t[last])) for first, last in zip(starts, ends)]
 
 
 def periodic_mean(t, v, rises, start):
@@ -204,3 +199,47 @@ def periodic_mean(t, v, rises, start):
     if len(edges) < 2:
         raise MeasureError(f"{len(edges)} clock edges after {start * 1e6:.4g} us, a whole period needs 2")
     return mean(t, v, edges[0], edges[-1])
+
+
+def period_means(t, v, edges):
+    """Centre and mean of v over each clock period between successive edges."""
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} clock edges, at least 2 needed")
+    centres = (edges[:-1] + edges[1:]) / 2
+    return centres, np.array([mean(t, v, a, b) for a, b in zip(edges[:-1], edges[1:])])
+
+
+def settled_value(times, values, least=8):
+    """Final value, time constant and what is left to settle at the last point, from an exponential fit."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if len(times) < least:
+        raise MeasureError(f"{len(times)} periods to fit, at least {least} needed")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("the values to fit hold a NaN or infinity")
+    span = times[-1] - times[0]
+
+    # For a given time constant the fit is linear, so search the time constant alone.
+    def solve(log_tau):
+        basis = np.column_stack((np.ones_like(times), np.exp(-(times - times[-1]) / math.exp(log_tau))))
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        return coefficients, float(np.sum((basis @ coefficients - values) ** 2))
+
+    result = minimize_scalar(lambda log_tau: solve(log_tau)[1], bounds=(math.log(span / 50), math.log(span * 20)),
+                             method="bounded", options={"xatol": 1e-4})
+    tau = math.exp(result.x)
+    (final, left), _ = solve(result.x)
+
+    # A time constant at the top of the search means the fit cannot tell a slow drift from the
+    # final value, so the run is too short.
+    if tau > span * 10 and abs(left) > 1e-3 * abs(final):
+        raise MeasureError(f"the output still drifts ({1e3 * left:.3g} mV with a time constant of "
+                           f"{1e9 * tau:.4g} ns), so the run is too short to fit")
+    return float(final), tau, float(left)
+
+
+def settled_plateau(t, v, edges, span, skip):
+    """Settled value of v over one load plateau, fitted to its period means from skip after the plateau starts."""
+    start, end = span
+    inside = edges[(edges >= start + skip) & (edges <= end)]
+    centres, means = period_means(t, v, inside)
+    return settled_value(centres, means)[0]

@@ -17,6 +17,7 @@ VOUT_TARGET = 1.8
 VOUT_TOLERANCE = 0.054
 PUMP_START = 300e-9
 PUMP_RESTART = 600e-9
+PLATEAU_SKIP = 250e-9
 PMOS_A = "i(@n.xrep_a.nsg13_hv_pmos[ids])"
 PMOS_B = "i(@n.xrep_b.nsg13_hv_pmos[ids])"
 WELL = "v(xdut.vw)"
@@ -74,18 +75,24 @@ def step(vectors):
 
 
 def testmode(vectors):
-    t, vout, load, test, vdd = need(vectors, "time", "v(vout)", "i(vload)", "v(test)", "v(vdd)")
+    t, vout, load, test, vdd, clock = need(vectors, "time", "v(vout)", "i(vload)", "v(test)", "v(vdd)", "v(clk)")
 
-    # End the plateaus where TEST falls, because the loop closes after that.
-    # The last plateau of each level is the most settled one.
+    # Take each level from the longest plateau of that load while TEST is high, because the loop
+    # closes after TEST falls. The run is too short to wait for the output, so each level is
+    # the settled value of an exponential fitted to the period means after the first 0.25 us.
     open_loop = test > vdd / 2
-    v50 = measure.plateau_means(t, vout, load, 50e-6, open_loop)[-1]
-    v200 = measure.plateau_means(t, vout, load, 200e-6, open_loop)[-1]
-    i50 = measure.plateau_means(t, load, load, 50e-6, open_loop)[-1]
-    i200 = measure.plateau_means(t, load, load, 200e-6, open_loop)[-1]
-    yield "v50_v", v50
-    yield "v200_v", v200
-    yield "rout_ohm", (v50 - v200) / (i200 - i50)
+    edges = measure.logic_edges(t, clock, vdd, "rise")
+    levels, currents = {}, {}
+    for level in (50e-6, 200e-6):
+        spans = measure.plateau_spans(t, load, level, open_loop)
+        if not spans:
+            raise MeasureError(f"the load never holds {level * 1e6:g} uA in test mode")
+        span = max(spans, key=lambda span: span[1] - span[0])
+        levels[level] = measure.settled_plateau(t, vout, edges, span, PLATEAU_SKIP)
+        currents[level] = measure.mean(t, load, *span)
+    yield "v50_v", levels[50e-6]
+    yield "v200_v", levels[200e-6]
+    yield "rout_ohm", (levels[50e-6] - levels[200e-6]) / (currents[200e-6] - currents[50e-6])
 
     leave = measure.only(measure.logic_edges(t, test, vdd, "fall"), "falling edge of TEST")
     yield "vout_exit_v", measure.value_at(t, vout, leave + 2e-6)
@@ -98,25 +105,58 @@ def powerdown(vectors):
 
 
 def devices(folder, family="sg13_hv_", cell="pump_core"):
-    """Model and terminal nodes (d, g, s, b) of every MOS device of one family in cell, from the netlists a run includes."""
-    listing = Path(folder) / "cells.spice"
+    """Model and terminal nodes (d, g, s, b) of every MOS device of one family in cell and in the subcircuits it
+    places, from the netlists a run includes. A node inside a placed subcircuit is named as ngspice names it."""
+    # The run deck includes the sub-cells (pump_half among them), the cell listing the cell itself.
+    lines, seen = [], set()
     try:
-        text = listing.read_text()
-        files = [Path(folder) / path for path in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.M)]
-        lines = text.splitlines() + [line for path in files for line in path.read_text().splitlines()]
+        for listing in (Path(folder) / "cells.spice", Path(folder) / "run.sp"):
+            if listing.name == "run.sp" and not listing.exists():
+                continue
+            for path in [listing] + [Path(folder) / name for name in
+                                     re.findall(r'^\.include\s+"?([^"\s]+)"?', listing.read_text(), re.M)]:
+                if path.resolve() not in seen:
+                    seen.add(path.resolve())
+                    lines += path.read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read the netlists of the run: {error}") from error
 
-    # keep the devices between .subckt cell and its .ends
-    found, inside = [], False
+    # ports and instance lines of every subcircuit, continuations joined
+    statements = []
     for line in lines:
-        words = line.split()
-        if words[:2] == [".subckt", cell]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and len(words) >= 6 and words[0][0] in "Xx" and words[5].startswith(family):
-            found.append((words[5], [node.lower() for node in words[1:5]]))
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    cells, current = {}, None
+    for line in statements:
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            current = None if words[1] in cells else words[1]
+            if current:
+                cells[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[:1] == [".ends"]:
+            current = None
+        elif current and words and words[0][0] == "x":
+            cells[current][1].append(words)
+
+    # walk down from cell, mapping each port to the net outside
+    found = []
+
+    def walk(name, outside, prefix):
+        def net(node):
+            return outside.get(node, node if node == "0" else prefix + node)
+
+        for words in cells[name][1]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(words) >= 6 and words[5].startswith(family):
+                found.append((words[5], [net(node) for node in words[1:5]]))
+            elif nodes and nodes[-1] in cells and nodes[-1] != name:
+                ports = cells[nodes[-1]][0]
+                walk(nodes[-1], {port: net(node) for port, node in zip(ports, nodes[:-1])}, f"{prefix}{words[0]}.")
+
+    if cell in cells:
+        walk(cell, {}, "")
     if not found:
         raise MeasureError(f"no {family} device found in {cell}")
     return found

@@ -11,8 +11,8 @@ set dry 0
 # a star takes the side letter in place (X* is XA in half A, X*~ is XB).
 set half {
     {mos w sg13_hv_pmos 2 0.45 1 {VW GN~ GN VW}}
-    {mim cb 12 {GN K}}
-    {mos nr sg13_hv_pmos 2 0.45 1 {GN K VDD NR}}
+    {mim cb 17 {GN K}}
+    {mos nr sg13_hv_pmos 3 0.45 1 {GN K VDD NR}}
     {mos nw1 sg13_hv_pmos 1 0.45 1 {NR GN VDD NR}}
     {mos nw2 sg13_hv_pmos 1 0.45 1 {NR VDD GN NR}}
     {mos nc sg13_hv_nmos 40 0.45 8 {TOP GN VDD VSS}}
@@ -25,8 +25,10 @@ set half {
     {feed XB* m5}
     {mos po sg13_hv_pmos 80 0.45 16 {VOUT GP TOP VW}}
     {row}
-    {mos xn sg13_hv_nmos 20 0.45 4 {X* X*~ VDD VSS}}
-    {mos xp sg13_hv_pmos 16 0.45 4 {VAUX X*~ X* XW}}
+    {mim cg 18 {XG* XB*~}}
+    {mos g sg13_hv_nmos 2 0.45 1 {XG* X* VDD VSS}}
+    {mos xn sg13_hv_nmos 20 0.45 4 {X* XG* VDD VSS}}
+    {mos xp sg13_hv_pmos 16 0.45 4 {VAUX XB*~ X* XW}}
     {mos xw sg13_hv_pmos 1 0.45 1 {XW X*~ X* XW}}
     {mos b3p sg13_lv_pmos 112 0.25 28 {BOT B2 VDD VDD}}
     {mos b3n sg13_lv_nmos 28 0.13 8 {BOT B2 VSS VSS}}
@@ -83,7 +85,7 @@ set common {
     {mos m1 sg13_hv_pmos 2 0.45 1 {VMAX VOUT VDD VMAX}}
     {mos m2 sg13_hv_pmos 2 0.45 1 {VMAX VDD VOUT VMAX}}
     {mim aux 51.6 {VAUX VSS}}
-    {mim w 18 {VW VSS}}
+    {mim w 26 {VW VSS}}
 }
 
 # Floorplan
@@ -92,7 +94,7 @@ set wide {VSS VDD VAUX VOUT TOP BOT}
 set apart {GP K PH_A PH_B PHB}
 set spine_width 4.0
 set element_gap 0.6
-set row_length 122.0
+set row_length 130.0
 set fold_width 24.0
 set unit_width 48.3
 set unit_pitch 52.5

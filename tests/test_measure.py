@@ -192,20 +192,31 @@ def test_step_error_needs_both_directions():
         measure.step_error(t, np.full_like(t, 1.8), load, 1.8)
 
 
-def test_plateaus():
+def test_plateau_spans():
     # 50 uA to 3 us, a brief pass through 50 uA on the way down from 200 uA, 200 uA from 5 us
     t = np.linspace(0, 8e-6, 8001)
     load = np.interp(t, [0, 3e-6, 3.01e-6, 4e-6, 4.1e-6, 5e-6, 5.01e-6, 8e-6],
                      [51e-6, 51e-6, 200e-6, 200e-6, 0, 0, 200e-6, 200e-6])
-    windows = measure.plateaus(t, load, 50e-6)
-    print(f"50 uA plateaus {windows}")
-    assert windows == [(pytest.approx(2.5e-6), pytest.approx(3e-6))]
-    assert len(measure.plateaus(t, load, 200e-6)) == 2
-    assert measure.plateaus(t, load, 50e-6, t < 2.8e-6) == [(pytest.approx(2.3e-6), pytest.approx(2.8e-6))]
-    vout = 1.9 - 0.05 * (t > 2e-6)
-    assert measure.plateau_means(t, vout, load, 50e-6) == [pytest.approx(1.85)]
-    with pytest.raises(MeasureError, match="never holds 100 uA"):
-        measure.plateaus(t, load, 100e-6)
+    spans = measure.plateau_spans(t, load, 50e-6)
+    print(f"50 uA plateaus {spans}")
+    assert spans[0] == (pytest.approx(0), pytest.approx(3e-6))
+    assert len(measure.plateau_spans(t, load, 200e-6)) == 2
+    assert measure.plateau_spans(t, load, 50e-6, t < 2.8e-6) == [(pytest.approx(0), pytest.approx(2.8e-6, abs=2e-9))]
+    assert measure.plateau_spans(t, load, 300e-6) == []
+
+
+def test_settled_plateau():
+    # 20 ns periods; VOUT settles from 2.0 V towards 1.9 V with 300 ns, then steps towards 1.75 V
+    t = np.linspace(0, 2e-6, 200001)
+    edges = np.arange(5e-9, 2e-6, 20e-9)
+    vout = np.where(t < 1e-6, 1.9 + 0.1 * np.exp(-t / 300e-9), 1.75 + 0.15 * np.exp(-(t - 1e-6) / 300e-9))
+    first = measure.settled_plateau(t, vout, edges, (0.0, 1e-6), 0.25e-6)
+    second = measure.settled_plateau(t, vout, edges, (1e-6, 2e-6), 0.25e-6)
+    print(f"settled levels {first:.5f} V and {second:.5f} V")
+    assert first == pytest.approx(1.9, abs=0.5e-3)
+    assert second == pytest.approx(1.75, abs=0.5e-3)
+    with pytest.raises(MeasureError, match="periods to fit"):
+        measure.settled_plateau(t, vout, edges, (0.0, 0.3e-6), 0.25e-6)
 
 
 def test_periodic_mean():

@@ -1,5 +1,6 @@
 """Bench figure tests"""
 
+import math
 import os
 import subprocess
 import sys
@@ -145,30 +146,45 @@ def test_step(tmp_path, capsys, up, down):
 
 
 def mode_run(stop):
-    """51 uA to 3 us and 198 uA after, TEST falling at 6 us, VOUT at 1.85 V, then 1.70 V, then rising 50 mV/us."""
-    t = np.linspace(0, stop, int(stop / 1e-9) + 1)
-    load = np.interp(t, [0, 3e-6, 3.002e-6, stop], [51e-6, 51e-6, 198e-6, 198e-6])
-    vout = np.select([t < 1e-6, t < 3.01e-6, t < 4e-6, t < 6e-6],
-                     [1.9, 1.85, 1.65, 1.70], 1.70 + 0.05 * (t - 6e-6) / 1e-6)
-    return {"time": t, "v(vout)": vout, "i(vload)": load,
-            "v(test)": toggles(t, [0.1e-6, 6e-6], 1.2), "v(vdd)": np.full_like(t, 1.2)}
+    """51 uA to 0.8 us and 198 uA after, TEST falling at 1.6 us; VOUT settles towards 1.85 V, then 1.70 V, then rises 50 mV/us."""
+    t = np.linspace(0, stop, int(stop / 0.1e-9) + 1)
+    load = np.interp(t, [0, 0.8e-6, 0.802e-6, stop], [51e-6, 51e-6, 198e-6, 198e-6])
+    tau = 300e-9
+    first = 1.85 + 0.05 * np.exp(-t / tau)
+    second = 1.70 + (first[np.searchsorted(t, 0.8e-6)] - 1.70) * np.exp(-(t - 0.8e-6) / tau)
+    vout = np.where(t < 0.8e-6, first, second)
+    closed = t >= 1.6e-6
+    vout[closed] = vout[np.searchsorted(t, 1.6e-6)] + 0.05 * (t[closed] - 1.6e-6) / 1e-6
+    clock = toggles(t, np.arange(5e-9, stop, 10e-9), 1.2)
+    return {"time": t, "v(vout)": vout, "i(vload)": load, "v(clk)": clock,
+            "v(test)": toggles(t, [0.1e-6, 1.6e-6], 1.2), "v(vdd)": np.full_like(t, 1.2)}
 
 
 def test_testmode(tmp_path, capsys):
-    write_raw(tmp_path / "testmode.raw", mode_run(8.5e-6))
+    write_raw(tmp_path / "testmode.raw", mode_run(3.7e-6))
     code, found = run("testmode", tmp_path, capsys)
     assert code == 0
-    assert found["v50_v"] == pytest.approx(1.85, abs=1e-6)
-    assert found["v200_v"] == pytest.approx(1.70, abs=1e-6)
-    assert found["rout_ohm"] == pytest.approx(0.15 / 147e-6, rel=1e-4)
-    assert found["vout_exit_v"] == pytest.approx(1.80, abs=1e-6)
+    assert found["v50_v"] == pytest.approx(1.85, abs=0.5e-3)
+    assert found["v200_v"] == pytest.approx(1.70, abs=0.5e-3)
+    assert found["rout_ohm"] == pytest.approx(0.15 / 147e-6, rel=0.01)
+    exit_level = 1.70 + 0.15 * math.exp(-0.8e-6 / 300e-9) + 0.1
+    assert found["vout_exit_v"] == pytest.approx(exit_level, abs=1e-3)
 
 
 def test_testmode_ends_too_soon(tmp_path, capsys):
-    write_raw(tmp_path / "testmode.raw", mode_run(7.5e-6))
+    write_raw(tmp_path / "testmode.raw", mode_run(3.5e-6))
     code, found = run("testmode", tmp_path, capsys)
     assert code == 1
     assert "rout_ohm" in found and "vout_exit_v" not in found
+
+
+def test_testmode_without_clock(tmp_path, capsys):
+    vectors = mode_run(3.7e-6)
+    del vectors["v(clk)"]
+    write_raw(tmp_path / "testmode.raw", vectors)
+    code, found = run("testmode", tmp_path, capsys)
+    assert code == 1
+    assert "rout_ohm" not in found
 
 
 def test_powerdown(tmp_path, capsys):
@@ -262,6 +278,31 @@ def test_pump_hv_pair_inline(tmp_path, capsys, short_start):
     code, found = run("pump", tmp_path, capsys)
     assert code == 0
     assert found["hv_max_v"] == pytest.approx(3.1, abs=1e-6)
+
+
+def test_devices_of_placed_halves(tmp_path):
+    # the run deck includes the half, the cell listing the core that places it twice
+    (tmp_path / "half.spice").write_text(
+        ".subckt pump_half PH VDD VSS VOUT VW TOP\n+ GP\n"
+        "XMpo VOUT GP TOP VW sg13_hv_pmos w=80u l=0.45u ng=16 m=1\n"
+        "XMb3n BOT B2 VSS VSS sg13_lv_nmos w=28u l=0.13u ng=8 m=1\n"
+        ".ends\n")
+    (tmp_path / "core.spice").write_text(
+        ".subckt pump_core VDD VSS VOUT PH_A PH_B\n"
+        "XMw_A VW GN_B GN_A VW sg13_hv_pmos w=2u l=0.45u ng=1 m=1\n"
+        "xhalf_a PH_A VDD VSS VOUT VW TOP_A\n+ GP_A pump_half\n"
+        "xhalf_b PH_B VDD VSS VOUT VW TOP_B GP_B pump_half\n"
+        ".ends\n")
+    (tmp_path / "cells.spice").write_text('.include "core.spice"\n')
+    (tmp_path / "run.sp").write_text('.include "half.spice"\n.include cells.spice\nXdut vdd 0 vout pha phb pump_core\n')
+
+    assert post.devices(tmp_path) == [
+        ("sg13_hv_pmos", ["vw", "gn_b", "gn_a", "vw"]),
+        ("sg13_hv_pmos", ["vout", "gp_a", "top_a", "vw"]),
+        ("sg13_hv_pmos", ["vout", "gp_b", "top_b", "vw"])]
+    assert post.devices(tmp_path, "sg13_lv_") == [
+        ("sg13_lv_nmos", ["xhalf_a.bot", "xhalf_a.b2", "vss", "vss"]),
+        ("sg13_lv_nmos", ["xhalf_b.bot", "xhalf_b.b2", "vss", "vss"])]
 
 
 def test_pump_reverse_follows_the_hold(tmp_path, capsys, short_start):

@@ -1,0 +1,34 @@
+* Open-loop bench of the model bench
+* The model bench writes tstop, vstart and the saved pump nets ahead of this deck.
+.include $ROOT/spice/doubler.spice
+
+* supply and inputs, TEST held high
+Vdd vdd 0 {vdd}
+Vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+Rclk clksrc clk 200
+Cclk clk 0 20f ; estimate: clock route to the pin
+Vpd pdsrc 0 0
+Rpd pdsrc pd 200
+Cpd pd 0 20f ; estimate: route to the pin
+Vtest testsrc 0 {vdd}
+Rtest testsrc test 200
+Ctest test 0 20f ; estimate: route to the pin
+Vref refsrc 0 {vref}
+Rref refsrc vref 10k
+
+Xdut vdd 0 vout clk vref pd test doubler
+
+* tester load
+Vload vout load 0
+Iload load 0 {iload}
+
+* start near the open-loop output with the precharge timer run out
+.ic v(vout)={vstart} v(xdut.xctl.timer)={vdd}
+.tran 200p {tstop}
+.control
+set num_threads=1
+save v(vout) v(clk) v(vdd)
+run
+write model_open_loop.raw
+.endc
+.end

@@ -16,9 +16,15 @@ Each entry is a failure met while the doubler was built, with its cause and the 
 
 **make deleted the generated symbols.** The pattern rule that writes a schematic and its symbol made the symbol an intermediate file, and make removed it after netlisting. The Makefile marks every target as secondary.
 
+**pump_core redrawn as one half placed twice.** pump_core was generated from a device list, with a label on every pin. It is now drawn in xschem like the other cells. cells/pump_half.sch holds one half (every device whose name ended in _A or _B in the list) and is placed twice in pump_core, as xhalf_a and xhalf_b. pump_core itself holds the parts that the halves share: the VAUX reservoir and start switches, the VMAX selector, the well rail VW with its cross-coupled pair, and the cross-coupled switches of the start doubler with their well XW. Each half keeps the driver and capacitor of its own start doubler plate, so GN and X are ports of the half. Every net that the benches probe (TOP, GP, K and the other drive nodes) is a port as well, so it keeps its name (TOP_A, GP_A) in the schematic and in the extracted core alike. The layout script draws the well pair and the start doubler switches with each half, and LVS flattens pump_half, so the two boundaries need not agree. To change a half, you edit pump_half once. The estimated wire loads stay in the drawing as capacitors marked "estimate:". pump_half is netlisted together with pump_core into build/netlist/gates, and the LVS netlist holds pump_half and pump_core, both without the estimates. The pump bench figures that check every device (hv_max_v, and junction_fwd_v and lv_max_v of pump_powerup) now follow the placed halves, and a node inside a half is read under its ngspice name (xdut.xhalf_a.bot).
+
+Compared with the netlist of the generated schematic by `make compare`, the drawn pump_core gave 'Circuits match uniquely' with no property error, at 141 devices on each side. The pump bench at tt printed the same figures as before (delivered_ua 762.87, shortfall_mv 11.252, top_min_v 0.75266, top_well_max_v -0.14774, hv_max_v 2.7982, reverse_pct 1.4649e-14), and every row of it kept its value. One figure of its sweeps moved by 0.2 uV (shortfall_mv 14.9505 to 14.9507 mV with VOUT 20 mV above VDD). The circuit is the same device for device, so this comes from the order in which the hierarchical netlist lists the devices. `signoff run signoff/pump_core.toml` still passes, and its LVS matches the drawn layout against pump_half and pump_core.
+
 ## Simulation
 
 **Operating point failed with the output at 0 V.** The pump core alone, with both phases low and VOUT held at 0 V, stopped at tt and slow with NaN node voltages in gmin and source stepping, then 'timestep too small' in the transient operating point. A reltol of 1e-4 made tt converge but into a different state of the level shifters (83 nA of leakage instead of 6.5 nA). A shunt of 1e12 ohm on every node (rshunt, 1 pA per volt) lets every corner converge to the same state, and is set for every bench in the sign-off configuration.
+
+**The slow operating point failed again.** With the reworked drive every slow run of the closed loop (regulation, step, test mode) failed gmin and source stepping. The transient fallback then dropped the initial condition, so the slow 200 uA regulation run started with VOUT at 68 mV and read 1.498 V with 812 mV of ripple, which looked like a lost loop. Many drive nodes (bootstrap nodes, rails, latch nodes) are held only by leakage at DC, which at -40 C is below the 1 pA per volt of the shunt. A shunt of 1e10 ohm on every node (0.1 nA per volt) lets the operating point converge at slow at every load, with VOUT at its initial condition. Its total current is a few tens of nanoamperes, against 36.9 uA of no-load supply and 1 uA of power-down current. With it the slow 200 uA run gives 1.7952 V with 22.3 mV of ripple.
 
 ## Pump core
 
@@ -124,6 +130,12 @@ An independent review of the reworked drive (cases D1 to D5 in the design review
 
 **No-load run found two firings in 6 us.** With the reworked drive the operating point leaves VAUX near VOUT and a bootstrap node at 0 V, so the charging half's top plate sits at VOUT and the first packet after it is 42 mV instead of 21 mV. The next firing then comes 4 us later, and the run found too few firings to average. The no-load run now starts below the threshold, takes that packet at the first edge, and runs 9 us.
 
+**Start-up still stalled with the 8 pF well rail.** After the supply ramp the output stopped at 1.28 V (tt), 1.52 V (slow) and 1.62 V (fast) and was still rising 4.5 us into the run. The precharge PMOS conducted from VOUT back to VDD on every cycle, because its n-well rail and gate-off level (VMAXR) sat at 0.6 V at tt and 0.9 V at slow. During the ramp the precharge gate driver runs from that rail, which follows VDD only through the selector PMOS gated by VOUT. Once the precharge has brought VOUT near VDD neither selector conducts, so the rail lags the supply by a threshold or more, and it can't follow VOUT either until VOUT is a threshold above VDD. A PMOS that ties the rail to VDD while the precharge is on raised the plateau to 1.35 V at tt but not to regulation, and at slow the starved level shifter never turned the precharge on during the ramp. Any PMOS precharge switch needs a gate-off level at the higher of VDD and VOUT at every instant, and a selector made of two cross-coupled PMOS can't give it within a threshold of VDD = VOUT.
+
+The precharge switch is now a 200 um hv NMOS from VDD to VOUT with its gate on PRECHARGE. With its gate at VSS it blocks VOUT at any level above or below VDD, so it needs no well rail, level shifter or rail capacitor, and the reservoir loses the 8 pF rail capacitor and eight devices. It precharges VOUT only to VDD less its threshold (about 0.3 V at slow under the 200 uA load, 0.6 V at tt), and the pump lifts VOUT from there. Start-up then settles in 2.43 us (tt), 3.26 us (slow) and 2.07 us (fast), and wake at slow in 1.97 us.
+
+**The first edges after the ramp take a top plate to -0.31 V at slow.** The pump starts after the ramp with VOUT at 0.28 V, VAUX at VDD and VW at 0.6 V, so the charge switch gate is only at VDD when the first bottom plate falls, and the top plate dips to -0.306 V at slow (-0.290 V at fast, -0.115 V at tt), against the -0.3 V of the startup_top_plate row. A precharge NMOS of 600 um made it -0.336 V at slow, so the 200 um switch was kept. The row stays open at slow.
+
 **Convergence at the clock pin after the step to 200 ps.** The loaded regulation, step and test-mode benches were moved to 200 ps steps after side-by-side runs at one corner each gave the same figures within a tenth of each margin. In the last CI run the tt test-mode run and one mismatch sample stopped with 'timestep too small' at node clk, and the slow regulation, step and test-mode runs found no operating point. These rows are open; whether the step size or the reworked pump causes them has not been separated.
 
 ## Accuracy
@@ -202,3 +214,118 @@ The drawn core was redrawn for the driver rail, the well rail and the start doub
 
 On the schematic the top plates stay 0.09 to 0.19 V below VW, and on the extracted core they rise up to 96 mV above it at fast, because VW follows the lower GN peak. The schematic run 0.2 V below 2VDD at slow finds no operating point (the transient start fails), which the extracted core does not share. On the extracted core pump_start at slow still stops with VAUX at 1.0 V after the merge.
 
+**The start doubler starved its own switches.** In the stalled state (VAUX near VDD, K never rising) the VAUX logic draws about 45 uA, half of it charging GP, and the chain from a phase edge to K takes about 10 ns at slow. The start doubler gave about 22 uA a half, because both of its switches ran near threshold: Mxn had the other plate as gate, and that plate's low level sank to 0.6 V under load, so Mxn saw under 1 V of drive, and Mxp saw about 1 V from the same plates. An ideal current fed into VAUX on the extracted core showed what was needed. With 40 uA the pump kicked now and then, and with 80 uA it started (350 uA, 12 mV). Wider start switches (two and three times) and a 60 um start unit each left VAUX between 1.09 and 1.19 V. The stall also occurred on the schematic once the review cases were in (-0.8 uA).
+
+The start doubler now drives its switches from other nodes. Mxp_A takes the other half's start bottom plate (XBB, 0 to VDD) as its gate, so it sees about 2 V of drive while XA is high. Mxn_A takes XGA, a plate of a small gate doubler (an 18 um MIM unit from XBB, refreshed to VDD by a 2 um Mg_A whose gate is XA), which carries no load and swings from VDD to about 1.8 V. XGA is kept inside its own half in the layout. A first drawing with Mg_A and Mg_B cross-coupled put XGA across both halves, and its 147 fF of wiring cut the swing to 0.7 V, so the gate doubler never started. pump_half gained the port XBA for this.
+
+**The kick and the well rail with the drawn wiring.** A bootstrap capacitor of 16 um brought the charging plate at slow to 17.8 mV on the extracted core, and 17 um was kept for margin at fast. The top plates at fast stayed within 1 mV of VW until VW went from 0.5 to 1 pF (26 um), which holds its ripple. The larger VW then settles more slowly from the operating point, and at slow the charging plate read 44.5 mV at 300 ns, falling to 13.6 mV at 480 ns. The settling is limited by the refresh PMOS Mnr, whose well NR stays near 1.6 V while GN sits at VDD, so its back bias slows the refresh. Mnr went from 2 to 3 um. At 4 um the slow figure fell to 11 mV, but at fast Mnr then leaks GN back to VDD during the kick, and the top plates rose 43 mV above VW. Doubling the VW pair Mw also sped the settling but lifted the top plates 0.17 V above VW at fast. Neither was kept. To hold a fourth half row out of the layout, the row length went from 122 to 130 um.
+
+The figures below come from `signoff sim build/explore/extract/ex.toml BENCH --corner C` (a scratch configuration that extracts the drawn core with signoff/pump_core.toml's settings and runs the pump, pump_start and pump_powerup benches), with `--at` for the held outputs. The schematic figures come from `signoff sim signoff/doubler.toml BENCH --corner C --schematic`, which includes the estimated wire loads. Charging plate and top plate above VW are at 1.8 V.
+
+| Figure | Corner | Schematic | Extracted, before | Extracted, now |
+|---|---|---|---|---|
+| Delivered at 1.8 V (uA) | slow | 365.1 | 330.5 | 345.7 |
+| Charging plate below VDD at 1.8 V (mV) | slow | 3.8 | 52.0 | 14.4 |
+| Delivered at 0.2 V (uA) | slow | 721.8 | 0.9 | 705.1 |
+| Delivered at 1.1 V, which is VDD + 20 mV (uA) | slow | 697.6 | 0.04 | 677.5 |
+| Delivered at 1.4 V (uA) | slow | 643.5 | not run | 615.1 |
+| Delivered at 2VDD - 0.2 V (uA) | slow | 198.2 | not run | 187.5 |
+| pump_start, delivered (uA) | slow | 365.0 | -0.9 | 346.1 |
+| pump_start, delivered (uA) | tt | 761.0 | not run | 747.0 |
+| pump_start, delivered (uA) | fast | 1186.7 | not run | 1173.8 |
+| Delivered at 1.8 V (uA) | tt | 761.0 | 730.1 | 747.0 |
+| Delivered at 1.8 V (uA) | fast | 1186.7 | 1166.3 | 1173.8 |
+| Top plate above VW at 1.8 V (V) | fast | -0.196 | 0.097 | -0.0016 |
+| Top plate above VW at 1.8 V (V) | tt | -0.282 | 0.052 | -0.057 |
+| hv terminal pair at 2VDD - 0.2 V (V) | fast | 3.120 | not run | 2.927 |
+
+On the extracted core every held output delivers at least 615 uA at slow, 1121 uA at tt and 1584 uA at fast, and the lowest top plate is 0.48 V (fast, 0.2 V). The schematic's hv pair at fast went from 2.96 to 3.12 V with the larger kick, because the estimates on GN are lighter than the drawn wiring. The margin that is left on the extracted core is thin at fast (1.6 mV below VW). With the output 0.2 V below 2VDD at fast a top plate rises 28 mV above VW, which no row covers. pump_powerup was not run after this change.
+
+
+## Averaged model
+
+The model (`model/doubler_model.sv`) is the settled relation of the architecture's budget with the C_p term of the no-load output. It also gives the plain sum of the two terms of the reference document's relation, taking D as f t_c and 1 - D as f t_t. The model bench (`python3 -m doubler.model_bench`, bench model) takes its parameters at each corner and load from the netlists that signoff hands it, in this order:
+
+1. It flattens the doubler and finds each pump half by its connections: a top plate joined to VDD by an hv NMOS, to VOUT by an hv PMOS and to cap_cmim units, whose other plate is driven to VSS and VDD. Device and net names don't matter, so the two placed pump_half cells, the earlier flat core and an extracted core are read the same way.
+2. It runs the whole doubler in test mode at iload for 0.7 us (`benches/model_open_loop.sp`), takes the mean of VOUT over each clock period from 0.25 us on, and fits an exponential to those means. The settled value of the fit is the transistors' output.
+3. From the last 0.2 us it takes t_c as the time that the charge NMOS and the bottom-plate pull-down are on together, t_t the same for the output PMOS and the pull-up, and the mean of every terminal of those four switches while its phase conducts. A switch counts as on while its gate is beyond the middle of its own swing.
+4. A DC bench places copies of the four switches of each half, with their sizes from the netlist, at those mean terminal voltages. R_c is the drop over the current of the charge NMOS plus the pull-down, and R_t the same for the output PMOS plus the pull-up. An AC bench at 1 MHz gives C1 from the cap_cmim units of each half with VDD across them, and C_p from everything else on the top plate, biased as it is when the bottom plate rises.
+5. Icarus runs the model on the mean of the two halves, and the bench prints error_pct = 100 |V_model - V_transistors| / V_transistors.
+
+The MIM series resistance (55 mohm a unit, 14 mohm a half) is left out. The run starts VOUT from the architecture's design figures (C_p of 1.5% of C1 and R_OUT of 1 kohm) and never from the model, so that a wrong model can't pull the transistors towards itself.
+
+You can run the model alone with `make model`, and the bench at tt with `make model-bench` (or `signoff sim signoff/doubler.toml model --corner slow` for another corner).
+
+### Run length and CPU time
+
+A whole-doubler run in test mode costs about 1.5 CPU minutes a simulated microsecond when run alone, so the bench can't wait for the output to settle. The output time constant is 275 to 350 ns, and the first 0.25 us hold the rise of the drive rails from the operating point. One model run takes 59 to 68 s of CPU, of which the DC and AC bench and Icarus take under a second. `signoff sim signoff/doubler.toml model --corner C -j 2` took 3.2 to 3.3 CPU minutes a corner, so the 9 runs of the model_agreement row cost about 10 CPU minutes. The row model_output_resistance reads the same run at slow and 200 uA, and adds none.
+
+The short run was checked against a 2 us run at slow and 200 uA, where the output settles most slowly, on the same copy of the netlists. The long run fits from 0.25 to 2 us and takes its switch levels from 1.8 to 2 us. It cost 169 s of CPU.
+
+| Run | Transistors (V) | Model (V) | error_pct (%) |
+|---|---|---|---|
+| 0.7 us, fit | 1.94779 | 1.96499 | 0.8828 |
+| 2 us, fit | 1.94805 | 1.96518 | 0.8794 |
+| 2 us, mean of the last 24 periods | 1.94787 | | |
+
+The two figures differ by 0.0035 percentage points, well inside a tenth of the 2% margin.
+
+### Agreement
+
+These figures come from `signoff sim signoff/doubler.toml model` at each corner on the schematic netlists with estimated wire loads, with pump_core placing two pump_half cells.
+
+| Corner | Load (uA) | Transistors (V) | Model (V) | error_pct (%) | Plain sum (V) | Plain sum error (%) |
+|---|---|---|---|---|---|---|
+| tt | 50 | 2.3344 | 2.3511 | 0.714 | 2.3351 | 0.030 |
+| tt | 100 | 2.2980 | 2.3143 | 0.708 | 2.2822 | 0.689 |
+| tt | 200 | 2.2247 | 2.2403 | 0.697 | 2.1754 | 2.220 |
+| slow | 50 | 2.0858 | 2.1032 | 0.832 | 2.0811 | 0.226 |
+| slow | 100 | 2.0411 | 2.0580 | 0.830 | 2.0139 | 1.333 |
+| slow | 200 | 1.9478 | 1.9650 | 0.883 | 1.8745 | 3.764 |
+| fast | 50 | 2.5749 | 2.5948 | 0.770 | 2.5810 | 0.236 |
+| fast | 100 | 2.5422 | 2.5616 | 0.761 | 2.5340 | 0.324 |
+| fast | 200 | 2.4766 | 2.4951 | 0.746 | 2.4394 | 1.502 |
+
+| Corner | R_c (ohm) | R_t (ohm) | C1 (pF) | C_p (fF) | t_c (ns) | t_t (ns) | R_OUT, model (ohm) | R_OUT, transistors from 50 and 200 uA (ohm) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 137 to 140 | 127 to 134 | 14.03 | 143 | 8.49 to 8.51 | 7.10 | 735 to 738 | 731 |
+| slow | 176 to 180 | 146 to 159 | 12.63 | 144 | 8.57 to 8.80 | 4.30 | 893 to 914 | 920 |
+| fast | 130 to 132 | 110 to 116 | 15.43 | 143 | 8.71 | 7.95 | 663 to 664 | 655 |
+
+The model's R_OUT agrees with the slope of the transistors within 3%, and the model lies above the transistors by the same 16 to 20 mV at every load, so the error sits in the no-load output. Its cause has not been traced. At tt and 100 uA the output PMOS turns on while the bottom plate is still 31 mV below VDD, and the bottom plate ends the transfer 11 mV above VDD, neither of which the relation describes. The plain sum overstates R_OUT by 41 to 50%, and it lands near the transistors at 50 uA only because that excess offsets the same no-load error.
+
+R_c and R_t miss the design target of 150 ohm each at slow (176 to 180 ohm and 146 to 159 ohm). The transfer lasts only 4.3 ns at slow against 7.1 ns at tt, because the slower drive edges take the rest of the half period. R_OUT at slow still meets the design target of 1.0 kohm, and the row model_output_resistance holds the model's R_OUT to it at slow and 200 uA.
+
+### Planted fault
+
+The fault output_pmos_quarter_fingers sizes the output PMOS of pump_half with w=20u and ng=4, in the schematic and in the layout script alike, because the doubler simulates the extracted core and `make extract` refuses a layout that does not match its schematic. On a patched copy, rebuilt with `make netlists extract`, the extracted core has the quarter-size switch, and the row fails as below. On the schematic, the model bench at slow and 200 uA gave R_t of 542 ohm and a model R_OUT of 1748 ohm, so model_output_resistance fails. The transistors then settle at 1.7751 V, the model agrees within 1.39%, and the fit had 67 mV left to extrapolate with a time constant of 692 ns.
+
+## CI time
+
+The clean-clone CI run before this round took 165.5 CPU minutes, and it did not include full runs of the slow test-mode and step benches, which then stopped at their operating points. Each change below was run side by side with the bench before it, on the same copy of the netlists (`signoff sim` at one corner, one thread a run), and kept only where no row's figure moved by more than a tenth of its margin.
+
+| Change | Run | Before | After | Kept |
+|---|---|---|---|---|
+| No-load regulation at 200 ps instead of 100 ps | tt, 0 uA, 9 us | 1.8038 V, 20.90 mV, 36.87 uA, 443 s | 1.8037 V, 20.91 mV, 36.72 uA, 405 s | yes |
+| No-load regulation of 5 us with VAUX and VW set to 2VDD by initial conditions | tt, 0 uA | as above | 1.8021 V, 29.19 mV, 39.48 uA | no |
+| No-load regulation of 5 us with the charging top plate set to VDD | tt, 0 uA | as above | 1.8104 V, 40.12 mV, 38.52 uA | no |
+| No-load regulation of 8 us instead of 9 us | tt, 0 uA | last three firings at 3.27, 5.35 and 7.43 us | the same firings | yes |
+| Loaded regulation of 1.4 us instead of 1.6 us | tt, 100 uA | 1.7999 V, 18.45 mV | 1.7998 V, 18.32 mV | yes |
+| Loaded regulation of 1.4 us instead of 1.6 us | slow, 200 uA | 1.7953 V, 22.22 mV | 1.7952 V, 22.11 mV | yes |
+| Wake of 3 us instead of 4 us | slow, 200 uA | 1.9655 us, -0.165 V | 1.9759 us, -0.165 V | yes |
+| Wake at 200 ps instead of 100 ps | slow, 200 uA | 1.9759 us, -0.165 V | 1.9755 us, -0.166 V | yes |
+| Start-up at 200 ps instead of 100 ps | slow, 200 uA | 3.2568 us, -0.306 V | 3.2562 us, -0.309 V | yes |
+| Load steps at 0.5 and 1.6 us, 2.65 us run, instead of 0.8 and 2 us, 3.05 us | fast | 25.31 mV | 29.56 mV | no |
+| Test mode of 3.65 us (50 uA to 0.8 us, 200 uA to 1.6 us) with each level fitted as an exponential, instead of 5.05 us with plateau means | slow | 906.3 ohm | 916.7 ohm | yes |
+
+The two no-load trials with initial conditions show that the first packet after the operating point depends on more of the drive than its rails and plates, so the no-load run keeps its catch-up packet and its long wait. The test-mode bench went back from 200 ps to 100 ps steps, because at 200 ps the slow and typical runs stopped with 'timestep too small' at node clk after TEST fell. The fit takes the period means of VOUT from 0.25 us after each load level starts, the same method as the model bench. On the 5.05 us run itself the fit gives 917.9 ohm against 906.3 ohm from the plateau means. The output 2 us after TEST falls is a single sample of a waveform with about 20 mV of ripple, and reads 1.8013 V on the short run against 1.7868 V on the long one.
+
+**The extracted core cost 1.5 times the schematic.** With the layout key in the doubler configuration, every row simulates signoff's capacitance extraction of the drawn core, which lists each finger of a device as a transistor of its own (271 transistors against 112 devices in the schematic) together with 602 wiring capacitors. The regulation run at tt and 100 uA took 139 s against 90.5 s on the schematic. Deleting the 363 wiring capacitors below 1 fF (87 fF in all) saved nothing (142 s). `make extract` now takes the same extraction from `signoff extract` and merges the parallel fingers of each device into one device with the summed width, finger count and junction areas, as the schematic writes it (`tools/merge_fingers.py`). The doubler configuration simulates that netlist, and `signoff/pump_core.toml` still signs off the drawn core on signoff's own extraction.
+
+| Run | Extraction, one line a finger | Fingers merged |
+|---|---|---|
+| regulation, tt, 100 uA | 1.7995 V, 20.62 mV, 330.1 uA, 139 s | 1.7998 V, 20.72 mV, 328.3 uA, 92.6 s |
+| pump, slow, 1.8 V | 345.7 uA, 14.37 mV, top plate -0.146 V from its well | 354.0 uA, 14.10 mV, -0.150 V |
+| pump, slow, 0.2 V | 705.1 uA | 724.0 uA |
+
+The schematic gives 721.8 uA at 0.2 V, so the merged netlist lies closer to it. The merged device is modelled as the kit models a multi-finger device, while the fingers on their own each take the single-finger geometry of the model.
