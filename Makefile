@@ -9,7 +9,7 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory; set split_files 1' -n -s -x -q
 FLATTEN := $(dir $(shell command -v xschem))../share/xschem/flatten.awk
 
-.PHONY: all setup netlists compare layout extract rules picture plots test regulation clean
+.PHONY: all setup netlists compare layout extract rules picture plots crossings test regulation clean
 
 # delete no built file as an intermediate
 .SECONDARY:
@@ -90,6 +90,10 @@ picture: doc/pump_core_layout.png
 doc/pump_core_layout.png: build/layout/pump_core.mag tools/plot_layout.py
 	python3 tools/plot_layout.py build/layout/pump_core.gds $@
 
+# pump bench at the crossings of the specification's ranges, outside CI
+crossings: setup netlists extract
+	signoff sim signoff/extra/crossings.toml pump --corner ss_cold_high,ff_hot_low,ss_passives_fast,ff_passives_slow -j 2
+
 # datasheet curves from the last sign-off run of the doubler
 plots:
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
@@ -103,7 +107,7 @@ test: setup netlists
 	python3 -m pytest -q tests
 
 # main job: regulation at the typical corner
-regulation: setup netlists
+regulation: setup netlists extract
 	signoff sim signoff/doubler.toml regulation --corner tt --samples 0 -j 3
 
 clean:
@@ -119,5 +123,5 @@ model:
 	    +T_C=8.49e-9 +T_T=7.10e-9 +I_OUT=100e-6
 
 # model against the open-loop transistors at the typical corner, 50, 100 and 200 uA (about 3.5 CPU minutes)
-model-bench: setup netlists
+model-bench: setup netlists extract
 	signoff sim signoff/doubler.toml model --corner tt -j 2

@@ -24,7 +24,7 @@ Vload vout load 0
 Bload load 0 i={iload}*0.5*(1+tanh((v(load)-0.2)/0.05))
 
 .ic v(vout)=0
-.tran 200p 4.5u
+.tran 100p 4.5u
 .control
 set num_threads=1
 save v(vout) v(vdd) v(xdut.xpump.top_a) v(xdut.xpump.top_b)

@@ -25,7 +25,7 @@ Bload load 0 i={iload}*0.5*(1+tanh((v(load)-0.2)/0.05))
 * discharged output
 .ic v(vout)=0
 
-.tran 200p 3u
+.tran 100p 4u
 .control
 set num_threads=1
 save v(vout) v(vdd) v(pd) v(xdut.xpump.top_a) v(xdut.xpump.top_b)

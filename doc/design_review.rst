@@ -211,7 +211,7 @@ The runs below are outside CI. Each was made with ``signoff sim`` on the schemat
 Crossings of the ranges
 -----------------------
 
-Each block's shortest bench was run once outside CI (``signoff sim`` on the schematic netlists) at four corners that the specification's ranges allow beyond the three of CI: ss at -40 C with 1.32 V (ss_cold_high); ff at 85 C with 1.08 V (ff_hot_low); ss, -40 C and 1.08 V with the rhigh and MIM corners of the fast corner (ss_passives_fast); and ff, 85 C and 1.32 V with those of the slow corner (ff_passives_slow). The pump bench ran with VOUT held at 1.8 V unless named.
+Each block's shortest bench was run once outside CI (``signoff sim``) at four corners that the specification's ranges allow beyond the three of CI: ss at -40 C with 1.32 V (ss_cold_high); ff at 85 C with 1.08 V (ff_hot_low); ss, -40 C and 1.08 V with the rhigh and MIM corners of the fast corner (ss_passives_fast); and ff, 85 C and 1.32 V with those of the slow corner (ff_passives_slow). The pump bench ran with VOUT held at 1.8 V unless named.
 
 .. list-table::
    :header-rows: 1
@@ -237,19 +237,19 @@ Each block's shortest bench was run once outside CI (``signoff sim`` on the sche
      - 0.53, 0
      - 0.45, 0
    * - pump: delivered (uA), charging plate below VDD (mV), top plate over well (V)
-     - no result at 1.8 V, the operating point fails; 1289 uA, 2.8 mV and -0.19 V at 1.4 V
-     - 466, **23.6**, -0.12
-     - 405, 6.5, -0.31
-     - 1005, 9.4, -0.013
+     - 988, 5.6, -0.068
+     - 448, **38.4**, -0.039
+     - 374, **20.5**, -0.150
+     - 999, 18.9, **+0.073**
    * - pump, VOUT 0.2 V below 2VDD: delivered (uA), top plate over well (V)
-     - 218, -0.11
-     - 246, -0.10
-     - 224, -0.31
-     - 214, **+0.056**
+     - 219, -0.043
+     - 235, -0.025
+     - 206, -0.169
+     - 213, **+0.103**
    * - pump_leak: current into VOUT (nA)
      - 1.6e-6
      - 0.069
      - 1.2e-6
      - 0.047
 
-Every block works at every crossing. Three figures miss a row that CI holds at its own corners, and they are listed in signoff/pending: the charging plate at ff_hot_low (23.6 mV against 20 mV, where the hot thick-oxide switch has only the low supply for its gate), a top plate 56 mV above its n-well at ff_passives_slow in the test-mode case, and the operating point of the pump bench at ss_cold_high with VOUT at 1.8 V.
+The pump rows were run again on the extracted core with the reworked drive (``make crossings``, which runs ``signoff sim`` of the pump bench on the merged extraction with the four corners of ``signoff/extra/crossings.toml``). The comparator, clock_gen, control and pump_leak rows come from the schematic netlists before that rework, and those blocks have not changed since. Every block works at every crossing, and the operating point at ss_cold_high now converges. Three figures miss a row that CI holds at its own corners, and they are listed in signoff/pending: the charging plate at ff_hot_low (38.4 mV against 20 mV, where the hot thick-oxide switch has only the low supply for its gate) and at ss_passives_fast (20.5 mV), and a top plate 73 mV (103 mV in the test-mode case) above its n-well at ff_passives_slow, where the small MIM density of the slow passives lets VW ripple more.

@@ -116,6 +116,8 @@ An independent review of the reworked drive (cases D1 to D5 in the design review
 
 **Operating points that fell back to a transient start.** In the first full run, dynamic gmin stepping, true gmin stepping and source stepping all failed on the no-load regulation run at tt, on every testmode run and on the step run at fast. ngspice then found its operating point by a transient ramp, which did not hold the initial condition, so the no-load run started with VOUT at 0.85 V. With KLU as the linear solver every operating point of the CI decks converges at the first attempt, with no stepping, so the simulator options now select KLU.
 
+**The load step read 68 mV at slow on the extracted core.** The step run started 10 mV below the threshold from the operating point, so one catch-up packet left the drive rails part-pumped before the output idled, and at slow the pump then took about 200 ns to deliver after the step (the output fell to 1.729 V). In regulation the rails are refreshed by every packet, so the run now starts 100 mV below the threshold, the pump runs for about 150 ns, and the output idles for about 0.6 us before the step. The error at slow is 11.2 mV.
+
 ## Wake and start-up
 
 **VOUT never came up with 200 uA.** In the first full run the output stayed between 0.13 and 0.22 V after wake and after the supply ramp at every corner. Three causes were found in turn, and the third is still open.
@@ -306,17 +308,19 @@ The clean-clone CI run before this round took 165.5 CPU minutes, and it did not 
 
 | Change | Run | Before | After | Kept |
 |---|---|---|---|---|
-| No-load regulation at 200 ps instead of 100 ps | tt, 0 uA, 9 us | 1.8038 V, 20.90 mV, 36.87 uA, 443 s | 1.8037 V, 20.91 mV, 36.72 uA, 405 s | yes |
+| No-load regulation at 200 ps instead of 100 ps | tt, 0 uA, 9 us | 1.8038 V, 20.90 mV, 36.87 uA, 443 s | 1.8037 V, 20.91 mV, 36.72 uA, 405 s | no, see below |
 | No-load regulation of 5 us with VAUX and VW set to 2VDD by initial conditions | tt, 0 uA | as above | 1.8021 V, 29.19 mV, 39.48 uA | no |
 | No-load regulation of 5 us with the charging top plate set to VDD | tt, 0 uA | as above | 1.8104 V, 40.12 mV, 38.52 uA | no |
 | No-load regulation of 8 us instead of 9 us | tt, 0 uA | last three firings at 3.27, 5.35 and 7.43 us | the same firings | yes |
 | Loaded regulation of 1.4 us instead of 1.6 us | tt, 100 uA | 1.7999 V, 18.45 mV | 1.7998 V, 18.32 mV | yes |
 | Loaded regulation of 1.4 us instead of 1.6 us | slow, 200 uA | 1.7953 V, 22.22 mV | 1.7952 V, 22.11 mV | yes |
-| Wake of 3 us instead of 4 us | slow, 200 uA | 1.9655 us, -0.165 V | 1.9759 us, -0.165 V | yes |
-| Wake at 200 ps instead of 100 ps | slow, 200 uA | 1.9759 us, -0.165 V | 1.9755 us, -0.166 V | yes |
-| Start-up at 200 ps instead of 100 ps | slow, 200 uA | 3.2568 us, -0.306 V | 3.2562 us, -0.309 V | yes |
+| Wake of 3 us instead of 4 us | slow, 200 uA | 1.9655 us, -0.165 V | 1.9759 us, -0.165 V | no, see below |
+| Wake at 200 ps instead of 100 ps | slow, 200 uA | 1.9759 us, -0.165 V | 1.9755 us, -0.166 V | no, see below |
+| Start-up at 200 ps instead of 100 ps | slow, 200 uA | 3.2568 us, -0.306 V | 3.2562 us, -0.309 V | no, see below |
 | Load steps at 0.5 and 1.6 us, 2.65 us run, instead of 0.8 and 2 us, 3.05 us | fast | 25.31 mV | 29.56 mV | no |
 | Test mode of 3.65 us (50 uA to 0.8 us, 200 uA to 1.6 us) with each level fitted as an exponential, instead of 5.05 us with plateau means | slow | 906.3 ohm | 916.7 ohm | yes |
+
+These trials ran on the schematic core. The first clean-clone CI run on the extracted core (117.9 CPU minutes) then failed where the trials had passed: with 200 ps steps the no-load run at tt, the start-up runs at tt and slow, the wake run at fast and the loaded run at fast and 200 uA stopped with 'timestep too small' at node clk, and the wake at slow settled 2.4 us after the release, too late for a 3 us run on the extracted core. Every whole-doubler bench is therefore back at 100 ps, and the wake run at 4 us. The operating point fell back to a transient start in six runs of that CI run, which drops every .ic, so one mismatch sample started at 0.1 V and read 137 mV of ripple and one model run could not fit its output. No shunt conductance from 1e9 to 1e10 ohm, no gmin or source stepping count and neither linear solver made all of those operating points converge, so the benches now hold VOUT and the control timer at their start values through the operating point with a bench switch that opens at 10 ps.
 
 The two no-load trials with initial conditions show that the first packet after the operating point depends on more of the drive than its rails and plates, so the no-load run keeps its catch-up packet and its long wait. The test-mode bench went back from 200 ps to 100 ps steps, because at 200 ps the slow and typical runs stopped with 'timestep too small' at node clk after TEST fell. The fit takes the period means of VOUT from 0.25 us after each load level starts, the same method as the model bench. On the 5.05 us run itself the fit gives 917.9 ohm against 906.3 ohm from the plateau means. The output 2 us after TEST falls is a single sample of a waveform with about 20 mV of ripple, and reads 1.8013 V on the short run against 1.7868 V on the long one.
 
