@@ -23,14 +23,16 @@ Vload vout load 0
 Iload load 0 {iload}
 
 * start near the open-loop output with the precharge timer run out
-* The start state is held through the operating point and released at 10 ps, because
-* ngspice drops .ic when its operating point falls back to a transient start.
+* The start state is set by .ic and also held through the operating point by a switch
+* that opens at 10 ps, because ngspice drops .ic when its operating point falls back to a
+* transient start.
 Vstartset startset 0 {vstart}
 Vtimerset timerset 0 {vdd}
 Vrelease release 0 pwl(0 1 10p 1 11p 0)
 Sstart vout startset release 0 startswitch
 Stimer xdut.xctl.timer timerset release 0 startswitch
 .model startswitch sw vt=0.5 vh=0 ron=1 roff=1e16
+.ic v(vout)={vstart} v(xdut.xctl.timer)={vdd}
 
 .tran 100p {tstop}
 .control

@@ -30,8 +30,9 @@ Bload load 0 i={iload}*0.5*(1+tanh((v(load)-0.2)/0.05))
 * 0.8 us after the 0.6 us settling hold 10 to 43 packets.
 .param vstart={iload < 1u ? 1.785 : 1.79}
 .param tstop={iload < 1u ? 8u : 1.4u}
-* The start state is held through the operating point and released at 10 ps, because
-* ngspice drops .ic when its operating point falls back to a transient start.
+* The start state is set by .ic and also held through the operating point by a switch
+* that opens at 10 ps, because ngspice drops .ic when its operating point falls back to a
+* transient start.
 Vstartset startset 0 {vstart}
 Vtimerset timerset 0 {vdd}
 Vrelease release 0 pwl(0 1 10p 1 11p 0)
@@ -39,6 +40,7 @@ Sstart vout startset release 0 startswitch
 Stimer xdut.xctl.timer timerset release 0 startswitch
 Stl xdut.xctl.tl 0 release 0 startswitch
 .model startswitch sw vt=0.5 vh=0 ron=1 roff=1e16
+.ic v(vout)={vstart} v(xdut.xctl.timer)={vdd} v(xdut.xctl.tl)=0
 
 .tran 100p {tstop}
 .control

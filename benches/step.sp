@@ -23,8 +23,8 @@ Istep load 0 pwl(0 0 0.8u 0 0.81u 200u 2u 200u 2.01u 0)
 
 * Start 100 mV below the threshold with the precharge timer run out and TL cleared, so that
 * the pump runs for about 150 ns and its drive rails are up when the output idles. The state
-* is held through the operating point and released at 10 ps, because ngspice drops .ic when
-* its operating point falls back to a transient start.
+* is set by .ic and also held through the operating point by a switch that opens at 10 ps,
+* because ngspice drops .ic when its operating point falls back to a transient start.
 Vstartset startset 0 1.70
 Vtimerset timerset 0 {vdd}
 Vrelease release 0 pwl(0 1 10p 1 11p 0)
@@ -32,6 +32,7 @@ Sstart vout startset release 0 startswitch
 Stimer xdut.xctl.timer timerset release 0 startswitch
 Stl xdut.xctl.tl 0 release 0 startswitch
 .model startswitch sw vt=0.5 vh=0 ron=1 roff=1e16
+.ic v(vout)=1.70 v(xdut.xctl.timer)={vdd} v(xdut.xctl.tl)=0
 .tran 100p 3.05u
 .control
 set num_threads=1

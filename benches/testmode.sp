@@ -22,14 +22,16 @@ Vload vout load 0
 Itest load 0 pwl(0 50u 0.8u 50u 0.81u 200u)
 
 * start near the open-loop output with the precharge timer run out
-* The start state is held through the operating point and released at 10 ps, because
-* ngspice drops .ic when its operating point falls back to a transient start.
+* The start state is set by .ic and also held through the operating point by a switch
+* that opens at 10 ps, because ngspice drops .ic when its operating point falls back to a
+* transient start.
 Vstartset startset 0 {2*vdd-0.1}
 Vtimerset timerset 0 {vdd}
 Vrelease release 0 pwl(0 1 10p 1 11p 0)
 Sstart vout startset release 0 startswitch
 Stimer xdut.xctl.timer timerset release 0 startswitch
 .model startswitch sw vt=0.5 vh=0 ron=1 roff=1e16
+.ic v(vout)={2*vdd-0.1} v(xdut.xctl.timer)={vdd}
 
 * 100 ps steps, because at 200 ps the run stopped on 'timestep too small' after TEST fell
 .tran 100p 3.65u
