@@ -33,8 +33,9 @@ Stimer xdut.xctl.timer timerset release 0 startswitch
 .model startswitch sw vt=0.5 vh=0 ron=1 roff=1e16
 .ic v(vout)={2*vdd-0.1} v(xdut.xctl.timer)={vdd}
 
-* 100 ps steps, because at 200 ps the run stopped on 'timestep too small' after TEST fell
-.tran 100p 3.65u
+* steps of at most 90 ps, because at 200 ps the typical run and at 100 ps the fast run
+* stopped on 'timestep too small'
+.tran 100p 3.65u 0 90p
 .control
 set num_threads=1
 save v(vout) v(vdd) v(test) v(clk) i(vload)

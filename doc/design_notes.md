@@ -311,7 +311,7 @@ The clean-clone CI run before this round took 165.5 CPU minutes, and it did not 
 | No-load regulation at 200 ps instead of 100 ps | tt, 0 uA, 9 us | 1.8038 V, 20.90 mV, 36.87 uA, 443 s | 1.8037 V, 20.91 mV, 36.72 uA, 405 s | no, see below |
 | No-load regulation of 5 us with VAUX and VW set to 2VDD by initial conditions | tt, 0 uA | as above | 1.8021 V, 29.19 mV, 39.48 uA | no |
 | No-load regulation of 5 us with the charging top plate set to VDD | tt, 0 uA | as above | 1.8104 V, 40.12 mV, 38.52 uA | no |
-| No-load regulation of 8 us instead of 9 us | tt, 0 uA | last three firings at 3.27, 5.35 and 7.43 us | the same firings | yes |
+| No-load regulation of 8 us instead of 9 us | tt, 0 uA | last three firings at 3.27, 5.35 and 7.43 us | the same firings | yes, until the start state changed (see below) |
 | Loaded regulation of 1.4 us instead of 1.6 us | tt, 100 uA | 1.7999 V, 18.45 mV | 1.7998 V, 18.32 mV | yes |
 | Loaded regulation of 1.4 us instead of 1.6 us | slow, 200 uA | 1.7953 V, 22.22 mV | 1.7952 V, 22.11 mV | yes |
 | Wake of 3 us instead of 4 us | slow, 200 uA | 1.9655 us, -0.165 V | 1.9759 us, -0.165 V | no, see below |
@@ -320,7 +320,7 @@ The clean-clone CI run before this round took 165.5 CPU minutes, and it did not 
 | Load steps at 0.5 and 1.6 us, 2.65 us run, instead of 0.8 and 2 us, 3.05 us | fast | 25.31 mV | 29.56 mV | no |
 | Test mode of 3.65 us (50 uA to 0.8 us, 200 uA to 1.6 us) with each level fitted as an exponential, instead of 5.05 us with plateau means | slow | 906.3 ohm | 916.7 ohm | yes |
 
-These trials ran on the schematic core. The first clean-clone CI run on the extracted core (117.9 CPU minutes) then failed where the trials had passed: with 200 ps steps the no-load run at tt, the start-up runs at tt and slow, the wake run at fast and the loaded run at fast and 200 uA stopped with 'timestep too small' at node clk, and the wake at slow settled 2.4 us after the release, too late for a 3 us run on the extracted core. Every whole-doubler bench is therefore back at 100 ps, and the wake run at 4 us. The operating point fell back to a transient start in six runs of that CI run, which drops every .ic, so one mismatch sample started at 0.1 V and read 137 mV of ripple and one model run could not fit its output. No shunt conductance from 1e9 to 1e10 ohm, no gmin or source stepping count and neither linear solver made all of those operating points converge, so the benches now hold VOUT and the control timer at their start values through the operating point with a bench switch that opens at 10 ps.
+These trials ran on the schematic core. The first clean-clone CI run on the extracted core (117.9 CPU minutes) then failed where the trials had passed: with 200 ps steps the no-load run at tt, the start-up runs at tt and slow, the wake run at fast and the loaded run at fast and 200 uA stopped with 'timestep too small' at node clk, and the wake at slow settled 2.4 us after the release, too late for a 3 us run on the extracted core. Every whole-doubler bench is therefore back at 100 ps, and the wake run at 4 us. The operating point fell back to a transient start in six runs of that CI run, which drops every .ic, so one mismatch sample started at 0.1 V and read 137 mV of ripple and one model run could not fit its output. No shunt conductance from 1e9 to 1e10 ohm, no gmin or source stepping count and neither linear solver made all of those operating points converge, so the benches now hold VOUT and the control timer at their start values through the operating point with a bench switch that opens at 10 ps. The switch alone made the operating point of the planted comparator fault fail outright (a fault run that errors does not count as caught), while .ic together with the switch converged there and kept VOUT at its start value in every fallback tried, so the benches set both. In the next CI run one no-load run at tt still fell back, and its last three firings came 1.85 and 2.10 us apart instead of 2.09 and 2.09 us, which read 40.69 uA against 39.14 uA. The no-load run now lasts 10 us, and its last three firings are steady again (39.12 uA at tt, 4.19 us window). The test-mode run at fast stopped once with 'timestep too small' at node pd at 100 ps and ran through with steps of at most 90 ps (744.13 ohm at tt against 744.19 ohm at 100 ps). These failures move with any small change of the deck, and reltol = 1e-4 avoided them at more than 1.8 times the CPU time, so it was not taken.
 
 The two no-load trials with initial conditions show that the first packet after the operating point depends on more of the drive than its rails and plates, so the no-load run keeps its catch-up packet and its long wait. The test-mode bench went back from 200 ps to 100 ps steps, because at 200 ps the slow and typical runs stopped with 'timestep too small' at node clk after TEST fell. The fit takes the period means of VOUT from 0.25 us after each load level starts, the same method as the model bench. On the 5.05 us run itself the fit gives 917.9 ohm against 906.3 ohm from the plateau means. The output 2 us after TEST falls is a single sample of a waveform with about 20 mV of ripple, and reads 1.8013 V on the short run against 1.7868 V on the long one.
 
