@@ -28,7 +28,24 @@ Every figure below comes from transient simulation in ngspice of the transistor-
 
 ## Electrical characteristics
 
-FIGURES
+| Parameter | Condition | tt | slow | fast | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Output voltage, average | 0 uA | 1.8039 | 1.8028 | 1.8083 | 1.746 to 1.854 | V |
+| Output voltage, average | 100 uA | 1.7998 | 1.7966 | 1.8049 | 1.746 to 1.854 | V |
+| Output voltage, average | 200 uA | 1.7966 | 1.7934 | 1.8019 | 1.746 to 1.854 | V |
+| Output voltage under mismatch, mean and 3 sigma | 100 uA, 10 samples | 1.7726 to 1.8278 | | | 1.746 to 1.854 | V |
+| Ripple, peak to peak | 0 to 200 uA, largest | 21.2 | 22.2 | 29.8 | 50 | mV |
+| Wake time to 2% of final | from PD low, 200 uA | 1.14 | 2.24 | 0.685 | 5 | us |
+| Start-up time to 2% of final | from a 2 us supply ramp, 200 uA | 2.51 | 3.56 | 2.08 | 5 | us |
+| Load-step error, averaged over 1 us | 0 to 200 uA and back | 13.9 | 9.26 | 22.4 | 54 | mV |
+| Open-loop output resistance | test mode, 50 and 200 uA | 744 | 981 | 659 | 1500 | ohm |
+| Output 2 us after TEST falls | | 1.7970 | 1.7889 | 1.8109 | 1.746 to 1.854 | V |
+| Supply current, no load | | 39.1 | | | 40 | uA |
+| Power-down current | 1.32 V, 85 C, CLK running | | | 0.39 | 1 | uA |
+| Efficiency | 200 uA | 48.6 | | | 65 (goal) | % |
+| Model against transistors, open loop | 50 to 200 uA, largest | 0.74 | 1.00 | 0.80 | 2 | % |
+
+The figures come from the clean-clone CI run of commit "Run the no-load regulation for 10 us and the test mode at 90 ps steps" (`signoff run signoff/doubler.toml`), on the extracted pump core. The mismatch row holds the mean and 3 sigma of 10 fixed-seed mismatch samples at tt. The model row gives the largest of the three loads at each corner. The efficiency goal of 65% is not met, partly because the charge of the driver rail is drawn from VDD twice.
 
 ## Operation
 
@@ -43,13 +60,13 @@ With TEST high the pump fires on every edge, and VOUT rises to about 2VDD less t
 The tester reads the open-loop output resistance from the change in VOUT between two load currents:
 
 1. Hold PD low, run CLK at 50 MHz, and set TEST high.
-2. Force 50 uA out of VOUT and wait 2 us. The output time constant is R_OUT times 380 pF, at most 0.6 us within the limit.
+2. Force 50 uA out of VOUT and wait 2 us. The output settles with R_OUT times 380 pF, at most 0.6 us for a part within the limit.
 3. Average VOUT over at least 1 us (50 clock periods), which gives V50.
 4. Force 200 uA, wait 2 us and average VOUT again, which gives V200.
 5. Take R_OUT = (V50 - V200) / 150 uA. The part passes at 1.5 kohm or less.
 6. Set TEST low. VOUT is back within 1.746 to 1.854 V 2 us later.
 
-The simulated R_OUT is largest at the slow corner (low VDD, cold, low MIM density), see the table above. At 1.2 V and room temperature a part lies near the typical figure, so a reading above 1.5 kohm there shows a defect (a missing flying capacitor unit or a weak switch), not a corner.
+The simulated R_OUT is largest at the slow corner (low VDD, cold, low MIM density), where it stays about a third below the limit (table above). A tester at 1.2 V and room temperature reads near the typical figure, so the 1.5 kohm limit there passes every process corner and rejects a part with a gross defect, such as a missing flying-capacitor unit or a switch with a quarter of its fingers (1.75 kohm at slow in the model).
 
 ## Averaged model
 

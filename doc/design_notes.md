@@ -16,7 +16,7 @@ Each entry is a failure met while the doubler was built, with its cause and the 
 
 **make deleted the generated symbols.** The pattern rule that writes a schematic and its symbol made the symbol an intermediate file, and make removed it after netlisting. The Makefile marks every target as secondary.
 
-**pump_core redrawn as one half placed twice.** pump_core was generated from a device list, with a label on every pin. It is now drawn in xschem like the other cells. cells/pump_half.sch holds one half (every device whose name ended in _A or _B in the list) and is placed twice in pump_core, as xhalf_a and xhalf_b. pump_core itself holds the parts that the halves share: the VAUX reservoir and start switches, the VMAX selector, the well rail VW with its cross-coupled pair, and the cross-coupled switches of the start doubler with their well XW. Each half keeps the driver and capacitor of its own start doubler plate, so GN and X are ports of the half. Every net that the benches probe (TOP, GP, K and the other drive nodes) is a port as well, so it keeps its name (TOP_A, GP_A) in the schematic and in the extracted core alike. The layout script draws the well pair and the start doubler switches with each half, and LVS flattens pump_half, so the two boundaries need not agree. To change a half, you edit pump_half once. The estimated wire loads stay in the drawing as capacitors marked "estimate:". pump_half is netlisted together with pump_core into build/netlist/gates, and the LVS netlist holds pump_half and pump_core, both without the estimates. The pump bench figures that check every device (hv_max_v, and junction_fwd_v and lv_max_v of pump_powerup) now follow the placed halves, and a node inside a half is read under its ngspice name (xdut.xhalf_a.bot).
+**pump_core redrawn as one half placed twice.** pump_core was generated from a device list, with a label on every pin. It is now drawn in xschem like the other cells. cells/pump_half.sch holds one half (every device whose name ended in _A or _B in the list) and is placed twice in pump_core, as xhalf_a and xhalf_b. pump_core itself holds the parts that the halves share: the VAUX reservoir and start switches, the VMAX selector, the well rail VW with its cross-coupled pair, and the cross-coupled switches of the start doubler with their well XW. Each half keeps the driver and capacitor of its own start doubler plate, so GN and X are ports of the half. Every net that the benches probe (TOP, GP, K and the other drive nodes) is a port as well, so it keeps its name (TOP_A, GP_A) in the schematic and in the extracted core alike. The layout script draws the well pair and the start doubler switches with each half, and LVS flattens pump_half, so the two boundaries need not agree. To change a half, you edit pump_half once. The estimated wire loads stayed in the drawing as capacitors marked "estimate:" until the doubler simulated the extracted core, and were then removed. pump_half is netlisted together with pump_core into build/netlist/gates, and the LVS netlist holds pump_half and pump_core, both without the estimates. The pump bench figures that check every device (hv_max_v, and junction_fwd_v and lv_max_v of pump_powerup) now follow the placed halves, and a node inside a half is read under its ngspice name (xdut.xhalf_a.bot).
 
 Compared with the netlist of the generated schematic by `make compare`, the drawn pump_core gave 'Circuits match uniquely' with no property error, at 141 devices on each side. The pump bench at tt printed the same figures as before (delivered_ua 762.87, shortfall_mv 11.252, top_min_v 0.75266, top_well_max_v -0.14774, hv_max_v 2.7982, reverse_pct 1.4649e-14), and every row of it kept its value. One figure of its sweeps moved by 0.2 uV (shortfall_mv 14.9505 to 14.9507 mV with VOUT 20 mV above VDD). The circuit is the same device for device, so this comes from the order in which the hierarchical netlist lists the devices. `signoff run signoff/pump_core.toml` still passes, and its LVS matches the drawn layout against pump_half and pump_core.
 
@@ -222,7 +222,7 @@ The start doubler now drives its switches from other nodes. Mxp_A takes the othe
 
 **The kick and the well rail with the drawn wiring.** A bootstrap capacitor of 16 um brought the charging plate at slow to 17.8 mV on the extracted core, and 17 um was kept for margin at fast. The top plates at fast stayed within 1 mV of VW until VW went from 0.5 to 1 pF (26 um), which holds its ripple. The larger VW then settles more slowly from the operating point, and at slow the charging plate read 44.5 mV at 300 ns, falling to 13.6 mV at 480 ns. The settling is limited by the refresh PMOS Mnr, whose well NR stays near 1.6 V while GN sits at VDD, so its back bias slows the refresh. Mnr went from 2 to 3 um. At 4 um the slow figure fell to 11 mV, but at fast Mnr then leaks GN back to VDD during the kick, and the top plates rose 43 mV above VW. Doubling the VW pair Mw also sped the settling but lifted the top plates 0.17 V above VW at fast. Neither was kept. To hold a fourth half row out of the layout, the row length went from 122 to 130 um.
 
-The figures below come from `signoff sim build/explore/extract/ex.toml BENCH --corner C` (a scratch configuration that extracts the drawn core with signoff/pump_core.toml's settings and runs the pump, pump_start and pump_powerup benches), with `--at` for the held outputs. The schematic figures come from `signoff sim signoff/doubler.toml BENCH --corner C --schematic`, which includes the estimated wire loads. Charging plate and top plate above VW are at 1.8 V.
+The extracted figures below come from `signoff sim` runs of the pump, pump_start and pump_powerup benches (with `--at` for the held outputs) in a scratch configuration, kept outside the project, that extracts the drawn core with the settings of signoff/pump_core.toml. The schematic figures come from `signoff sim signoff/doubler.toml BENCH --corner C --schematic`, which includes the estimated wire loads. Charging plate and top plate above VW are at 1.8 V.
 
 | Figure | Corner | Schematic | Extracted, before | Extracted, now |
 |---|---|---|---|---|
@@ -333,3 +333,5 @@ The two no-load trials with initial conditions show that the first packet after 
 | pump, slow, 0.2 V | 705.1 uA | 724.0 uA |
 
 The schematic gives 721.8 uA at 0.2 V, so the merged netlist lies closer to it. The merged device is modelled as the kit models a multi-finger device, while the fingers on their own each take the single-finger geometry of the model.
+
+**CI time on the extracted core.** The clean-clone CI run of commit "Run the no-load regulation for 10 us and the test mode at 90 ps steps", with every row on the merged extraction of the drawn core, exited 0 with SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core in 21.2 minutes on 8 cores and 149.5 CPU minutes (user time of `time .ci/run`). The margin to the budget of 150 CPU minutes is small, because the no-load runs take 10 us and every whole-doubler run takes 100 ps steps or less.
