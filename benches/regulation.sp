@@ -26,10 +26,10 @@ Bload load 0 i={iload}*0.5*(1+tanh((v(load)-0.2)/0.05))
 * Without load the pump fires only about every 2 us. The operating point leaves the
 * pump's drive rails unpumped, so the first packet is twice the steady one. The run
 * starts below the threshold so that this packet comes at the first edge, and runs
-* 10 us so that its last three firings hold two steady packet intervals. Under load the
+* 9.2 us so that its last three firings hold two steady packet intervals. Under load the
 * 0.8 us after the 0.6 us settling hold 10 to 43 packets.
 .param vstart={iload < 1u ? 1.785 : 1.79}
-.param tstop={iload < 1u ? 10u : 1.4u}
+.param tstop={iload < 1u ? 9.2u : 1.4u}
 * The start state is set by .ic and also held through the operating point by a switch
 * that opens at 10 ps, because ngspice drops .ic when its operating point falls back to a
 * transient start.
