@@ -14,7 +14,7 @@ A regulated push-pull charge-pump voltage doubler for IHP SG13G2, built from tra
 
 ## Results
 
-The figures below come from the `signoff run signoff/doubler.toml` of the last CI run on a clean clone (commit "Run the no-load regulation for 10 us and the test mode at 90 ps steps"), except where a row names another run. Every row simulates the whole doubler with the pump core extracted from its drawn layout (capacitance only, parallel fingers merged) and the other cells on their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs, rhigh wcs) and fast (ff, 1.32 V, 85 C, MIM wcs, rhigh bcs). Every row that is not met is listed in `signoff/pending` with its reason, and the verdict is SIGNOFF OPEN.
+The figures below come from the `signoff run signoff/doubler.toml` of the last CI run on a clean clone (commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget"), except where a row names another run. Every row simulates the whole doubler with the pump core extracted from its drawn layout (capacitance only, parallel fingers merged) and the other cells on their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs, rhigh wcs) and fast (ff, 1.32 V, 85 C, MIM wcs, rhigh bcs). Every row that is not met is listed in `signoff/pending` with its reason, and the verdict is SIGNOFF OPEN.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -24,7 +24,7 @@ The figures below come from the `signoff run signoff/doubler.toml` of the last C
 | Ripple, 0 to 200 uA | 50 mV | 29.8 mV | all (fast) | met |
 | Wake to 2% of final, 200 uA | 5 us | 2.24 us | all (slow) | met |
 | Start-up to 2% of final, 200 uA | 5 us | 3.56 us | all (slow) | met |
-| Load step error, 0 to 200 uA | 54 mV | 22.4 mV | all (fast) | met |
+| Load step error, 0 to 200 uA | 54 mV | 22.5 mV | all (fast) | met |
 | Output resistance in test mode | 1500 ohm | 981 ohm | all (slow) | met |
 | No-load supply current | 40 uA | 39.1 uA | tt | met |
 | Power-down current | 1 uA | 0.39 uA | fast | met |
@@ -58,7 +58,7 @@ The project's own rows come from the reviews of the plan, of the first circuit, 
 
 The three open rows come from the first transfers after a supply ramp, before the well rail VW is pumped up, and are listed in `signoff/pending` with their attempts. The pump bench at four crossings of the ranges (`make crossings`) misses the charging-plate row at ff, 85 C, 1.08 V and the top-plate row at ff, 85 C, 1.32 V with the slow passives, which is listed there as well.
 
-The last CI run on a clean clone (commit "Run the no-load regulation for 10 us and the test mode at 90 ps steps", with an empty HOME) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 21.2 minutes of wall time on 8 cores and 149.5 CPU minutes (user time of `time .ci/run`), just inside the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes.
+The last CI run on a clean clone (commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget", with an empty HOME) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 19.0 minutes of wall time on 8 cores and 136.4 CPU minutes (user time of `time .ci/run`), inside the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. The commit before it, with 10 us no-load runs and 100 ps load steps, measured 152.1 CPU minutes, so the margin is not large (see the design notes).
 
 ![Start-up and wake](doc/startup_wake.png)
 

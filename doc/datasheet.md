@@ -37,7 +37,7 @@ Every figure below comes from transient simulation in ngspice of the transistor-
 | Ripple, peak to peak | 0 to 200 uA, largest | 21.2 | 22.2 | 29.8 | 50 | mV |
 | Wake time to 2% of final | from PD low, 200 uA | 1.14 | 2.24 | 0.685 | 5 | us |
 | Start-up time to 2% of final | from a 2 us supply ramp, 200 uA | 2.51 | 3.56 | 2.08 | 5 | us |
-| Load-step error, averaged over 1 us | 0 to 200 uA and back | 13.9 | 9.26 | 22.4 | 54 | mV |
+| Load-step error, averaged over 1 us | 0 to 200 uA and back | 14.0 | 11.1 | 22.5 | 54 | mV |
 | Open-loop output resistance | test mode, 50 and 200 uA | 744 | 981 | 659 | 1500 | ohm |
 | Output 2 us after TEST falls | | 1.7970 | 1.7889 | 1.8109 | 1.746 to 1.854 | V |
 | Supply current, no load | | 39.1 | | | 40 | uA |
@@ -45,7 +45,7 @@ Every figure below comes from transient simulation in ngspice of the transistor-
 | Efficiency | 200 uA | 48.6 | | | 65 (goal) | % |
 | Model against transistors, open loop | 50 to 200 uA, largest | 0.74 | 1.00 | 0.80 | 2 | % |
 
-The figures come from the clean-clone CI run of commit "Run the no-load regulation for 10 us and the test mode at 90 ps steps" (`signoff run signoff/doubler.toml`), on the extracted pump core. The mismatch row holds the mean and 3 sigma of 10 fixed-seed mismatch samples at tt. The model row gives the largest of the three loads at each corner. The efficiency goal of 65% is not met, partly because the charge of the driver rail is drawn from VDD twice.
+The figures come from the clean-clone CI run of commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget" (`signoff run signoff/doubler.toml`), on the extracted pump core. The mismatch row holds the mean and 3 sigma of 10 fixed-seed mismatch samples at tt. The model row gives the largest of the three loads at each corner. The efficiency goal of 65% is not met, partly because the charge of the driver rail is drawn from VDD twice.
 
 ## Operation
 
