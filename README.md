@@ -58,7 +58,7 @@ The project's own rows come from the reviews of the plan, of the first circuit, 
 
 The three open rows come from the first transfers after a supply ramp, before the well rail VW is pumped up, and are listed in `signoff/pending` with their attempts. The pump bench at four crossings of the ranges (`make crossings`) misses the charging-plate row at ff, 85 C, 1.08 V and the top-plate row at ff, 85 C, 1.32 V with the slow passives, which is listed there as well.
 
-The last CI run on a clean clone (commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget", with an empty HOME) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 19.0 minutes of wall time on 8 cores and 136.4 CPU minutes (user time of `time .ci/run`), inside the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. The commit before it, with 10 us no-load runs and 100 ps load steps, measured 152.1 CPU minutes, so the margin is not large (see the design notes).
+The last CI run on a clean clone (commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget", with an empty HOME) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 19.0 minutes of wall time on 8 cores and 136.4 CPU minutes (user time of `time .ci/run`), inside the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. A repeat on the commit that recorded these figures (documents only) took 143.6 CPU minutes and 20.2 minutes, and the commit before it, with 10 us no-load runs and 100 ps load steps, measured 152.1 CPU minutes, so the margin is not large (see the design notes).
 
 ![Start-up and wake](doc/startup_wake.png)
 
