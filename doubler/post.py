@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from doubler import measure, raw
+from doubler import measure, netlist, raw
 from doubler.measure import MeasureError
 
 VOUT_TARGET = 1.8
@@ -121,42 +121,12 @@ def devices(folder, family="sg13_hv_", cell="pump_core"):
     except OSError as error:
         raise MeasureError(f"cannot read the netlists of the run: {error}") from error
 
-    # ports and instance lines of every subcircuit, continuations joined
-    statements = []
-    for line in lines:
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
-    cells, current = {}, None
-    for line in statements:
-        words = line.lower().split()
-        if words[:1] == [".subckt"] and len(words) > 1:
-            current = None if words[1] in cells else words[1]
-            if current:
-                cells[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[:1] == [".ends"]:
-            current = None
-        elif current and words and words[0][0] == "x":
-            cells[current][1].append(words)
-
-    # walk down from cell, mapping each port to the net outside
-    found = []
-
-    def walk(name, outside, prefix):
-        def net(node):
-            return outside.get(node, node if node == "0" else prefix + node)
-
-        for words in cells[name][1]:
-            nodes = [word for word in words[1:] if "=" not in word]
-            if len(words) >= 6 and words[5].startswith(family):
-                found.append((words[5], [net(node) for node in words[1:5]]))
-            elif nodes and nodes[-1] in cells and nodes[-1] != name:
-                ports = cells[nodes[-1]][0]
-                walk(nodes[-1], {port: net(node) for port, node in zip(ports, nodes[:-1])}, f"{prefix}{words[0]}.")
-
-    if cell in cells:
-        walk(cell, {}, "")
+    # flatten cell through the subcircuits that it places
+    try:
+        leaves = netlist.flatten(netlist.subcircuits("\n".join(lines)), cell)
+    except netlist.NetlistError as error:
+        raise MeasureError(f"cannot read {cell} from the netlists of the run: {error}") from None
+    found = [(device.model, device.nodes) for device in leaves if device.model.startswith(family)]
     if not found:
         raise MeasureError(f"no {family} device found in {cell}")
     return found
