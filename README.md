@@ -14,51 +14,51 @@ A regulated push-pull charge-pump voltage doubler for IHP SG13G2, built from tra
 
 ## Results
 
-The figures below come from the `signoff run signoff/doubler.toml` of the last CI run on a clean clone (commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget"), except where a row names another run. Every row simulates the whole doubler with the pump core extracted from its drawn layout (capacitance only, parallel fingers merged) and the other cells on their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs, rhigh wcs) and fast (ff, 1.32 V, 85 C, MIM wcs, rhigh bcs). Every row that is not met is listed in `signoff/pending` with its reason, and the verdict is SIGNOFF OPEN.
+The figures below come from the `signoff run signoff/doubler.toml` of the last CI run on a clean clone (commit "Read the pump devices through the project's netlist reader instead of a second parser", the same figures as commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget"), except where a row names another run. Every row marked extracted core simulates the whole doubler (or the pump core alone, for the pump rows) with the pump core extracted from its drawn layout (capacitance only, parallel fingers merged) and the other cells on their schematics with estimated wire loads. Rows marked schematic simulate one block alone on its schematic, and rows marked model come from the averaged SystemVerilog model, whose parameters the model bench takes from the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs, rhigh wcs) and fast (ff, 1.32 V, 85 C, MIM wcs, rhigh bcs). Every row that is not met is listed in `signoff/pending` with its reason, and the verdict is SIGNOFF OPEN.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| Output at 100 uA, typical | 1.746 to 1.854 V | 1.7998 V | tt | met |
-| Output from 0 to 200 uA | 1.746 to 1.854 V | 1.7934 to 1.8083 V | all | met |
-| Output at 100 uA under mismatch, mean and 3 sigma | 1.746 to 1.854 V | 1.7726 to 1.8278 V | tt, 10 samples | met |
-| Ripple, 0 to 200 uA | 50 mV | 29.8 mV | all (fast) | met |
-| Wake to 2% of final, 200 uA | 5 us | 2.24 us | all (slow) | met |
-| Start-up to 2% of final, 200 uA | 5 us | 3.56 us | all (slow) | met |
-| Load step error, 0 to 200 uA | 54 mV | 22.5 mV | all (fast) | met |
-| Output resistance in test mode | 1500 ohm | 981 ohm | all (slow) | met |
-| No-load supply current | 40 uA | 39.1 uA | tt | met |
-| Power-down current | 1 uA | 0.39 uA | fast | met |
-| Model against transistors, 50 to 200 uA | 2% | 1.00% | all (slow) | met |
-| Efficiency at 200 uA (stretch) | 65% | 48.6% | tt | missed |
+| Row | Limit | Figure | Where | Status | From |
+|---|---|---|---|---|---|
+| Output at 100 uA, typical | 1.746 to 1.854 V | 1.7998 V | tt | met | extracted core |
+| Output from 0 to 200 uA | 1.746 to 1.854 V | 1.7934 to 1.8083 V | all | met | extracted core |
+| Output at 100 uA under mismatch, mean and 3 sigma | 1.746 to 1.854 V | 1.7726 to 1.8278 V | tt, 10 samples | met | extracted core |
+| Ripple, 0 to 200 uA | 50 mV | 29.8 mV | all (fast) | met | extracted core |
+| Wake to 2% of final, 200 uA | 5 us | 2.24 us | all (slow) | met | extracted core |
+| Start-up to 2% of final, 200 uA | 5 us | 3.56 us | all (slow) | met | extracted core |
+| Load step error, 0 to 200 uA | 54 mV | 22.5 mV | all (fast) | met | extracted core |
+| Output resistance in test mode | 1500 ohm | 981 ohm | all (slow) | met | extracted core |
+| No-load supply current | 40 uA | 39.1 uA | tt | met | extracted core |
+| Power-down current | 1 uA | 0.39 uA | fast | met | extracted core |
+| Model against transistors, 50 to 200 uA | 2% | 1.00% | all (slow) | met | model and extracted core |
+| Efficiency at 200 uA (stretch) | 65% | 48.6% | tt | missed | extracted core |
 
 The project's own rows come from the reviews of the plan, of the first circuit, of the reworked switch drive and of the precharge switch. The worst figure of each is given.
 
-| Own row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| Charging plate below VDD, pump alone at 1.8 V | 20 mV | 14.1 mV | slow | met |
-| Pump delivery into 1.8 V | 250 uA | 354 uA | slow | met |
-| Pump delivery into 0.2 V and 1.4 V | 250 uA | 633 uA | slow, 1.4 V | met |
-| Pump delivery 20 mV above VDD | 250 uA | 696 uA | slow | met |
-| Pump delivery 0.2 V below 2VDD | positive | 192 uA | slow | met |
-| Pump started from discharged rails | 250 uA | 355 uA | slow | met |
-| Reverse charge per edge | 2% | 1.7e-12 % | fast | met |
-| Top plate above its n-well | 0 V | -0.0016 V | fast | met |
-| Lowest top plate, output at 0.2 V | 0 V | 0.47 V | fast | met |
-| hv terminal pair, test mode | 3.3 V | 2.93 V | fast | met |
-| Lowest top plate after wake | -0.3 V | -0.12 V | slow | met |
-| Lowest top plate during the supply ramp | -0.3 V | -0.23 V | fast | met |
-| Output 2 us after TEST falls | 1.746 to 1.854 V | 1.7889 to 1.8109 V | all | met |
-| Model's open-loop output resistance, slow, 200 uA | 1000 ohm | 986 ohm | slow | met |
-| Forward junction after power-up | 0.3 V | 1.24 V | fast, 1.8 V | open |
-| Bootstrap node below VDD after power-up | 0.3 V | 1.33 V | fast | open |
-| Thin-oxide terminal pair after power-up | 1.32 V | 1.36 V | fast | open |
-| Pump current into a discharged VOUT | 50 nA | 0.04 nA | fast | met |
-| Comparator decision, 2 mV overdrive | 2 ns | 1.51 ns | slow | met |
-| Precharge and discharge on together after a ramp, four power-up states | 0 ns | 0 ns | every corner | met |
+| Own row | Limit | Figure | Where | Status | From |
+|---|---|---|---|---|---|
+| Charging plate below VDD, pump alone at 1.8 V | 20 mV | 14.1 mV | slow | met | extracted core |
+| Pump delivery into 1.8 V | 250 uA | 354 uA | slow | met | extracted core |
+| Pump delivery into 0.2 V and 1.4 V | 250 uA | 633 uA | slow, 1.4 V | met | extracted core |
+| Pump delivery 20 mV above VDD | 250 uA | 696 uA | slow | met | extracted core |
+| Pump delivery 0.2 V below 2VDD | positive | 192 uA | slow | met | extracted core |
+| Pump started from discharged rails | 250 uA | 355 uA | slow | met | extracted core |
+| Reverse charge per edge | 2% | 1.7e-12 % | fast | met | extracted core |
+| Top plate above its n-well | 0 V | -0.0016 V | fast | met | extracted core |
+| Lowest top plate, output at 0.2 V | 0 V | 0.47 V | fast | met | extracted core |
+| hv terminal pair, test mode | 3.3 V | 2.93 V | fast | met | extracted core |
+| Lowest top plate after wake | -0.3 V | -0.12 V | slow | met | extracted core |
+| Lowest top plate during the supply ramp | -0.3 V | -0.23 V | fast | met | extracted core |
+| Output 2 us after TEST falls | 1.746 to 1.854 V | 1.7889 to 1.8109 V | all | met | extracted core |
+| Model's open-loop output resistance, slow, 200 uA | 1000 ohm | 986 ohm | slow | met | model |
+| Forward junction after power-up | 0.3 V | 1.24 V | fast, 1.8 V | open | extracted core |
+| Bootstrap node below VDD after power-up | 0.3 V | 1.33 V | fast | open | extracted core |
+| Thin-oxide terminal pair after power-up | 1.32 V | 1.36 V | fast | open | extracted core |
+| Pump current into a discharged VOUT | 50 nA | 0.04 nA | fast | met | extracted core |
+| Comparator decision, 2 mV overdrive | 2 ns | 1.51 ns | slow | met | schematic |
+| Precharge and discharge on together after a ramp, four power-up states | 0 ns | 0 ns | every corner | met | schematic |
 
 The three open rows come from the first transfers after a supply ramp, before the well rail VW is pumped up, and are listed in `signoff/pending` with their attempts. The pump bench at four crossings of the ranges (`make crossings`) misses the charging-plate row at ff, 85 C, 1.08 V and the top-plate row at ff, 85 C, 1.32 V with the slow passives, which is listed there as well.
 
-The last CI run on a clean clone (commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget", with an empty HOME) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 19.0 minutes of wall time on 8 cores and 136.4 CPU minutes (user time of `time .ci/run`), inside the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. A repeat on the commit that recorded these figures (documents only) took 143.6 CPU minutes and 20.2 minutes, and the commit before it, with 10 us no-load runs and 100 ps load steps, measured 152.1 CPU minutes, so the margin is not large (see the design notes).
+The last CI run on a clean clone (commit "Read the pump devices through the project's netlist reader instead of a second parser", `HOME=$(mktemp -d) bash .ci/run` under `time`) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 19.2 minutes of wall time on 8 cores and 134.0 CPU minutes (user time), inside the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. Earlier runs of nearly the same simulations took 136.4 and 143.6 CPU minutes, and one with 10 us no-load runs and 100 ps load steps 152.1, so the margin is not large (see the design notes).
 
 ![Start-up and wake](doc/startup_wake.png)
 
@@ -87,7 +87,7 @@ To add or remove a device in a half, you edit its line in the list `half` of the
 `model/doubler_model.sv` is a real-number SystemVerilog model of the open-loop output: the settled two-phase relation of the architecture's budget, which is the averaged relation of "Average Behavioral Modeling Technique for Switched-Capacitor Voltage Converters" (sections "Average Model: Analysis" and "Voltage Doubler Push-Pull Configuration") adapted to two halves and to switches that settle within a phase, with the C_p term of the no-load output. The model bench (`python3 -m doubler.model_bench`) takes R_c and R_t from a DC bench of the switches at their real terminal voltages, C1 and C_p from an AC bench of the simulated netlist, and the phase times from a 0.7 us open-loop run of the whole doubler in test mode, at each corner and load. It runs the model in Icarus and prints its error against the settled output of that run.
 
 | Corner | Error at 50, 100 and 200 uA | R_OUT, model | R_c, R_t | C1 |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | tt | 0.74, 0.74, 0.73% | 747 to 750 ohm | 141 to 144 ohm, 126 to 134 ohm | 14.03 pF |
 | slow | 1.00, 0.97, 0.90% | 950 to 986 ohm | 167 to 169 ohm, 150 to 167 ohm | 12.63 pF |
 | fast | 0.80, 0.78, 0.76% | 670 to 671 ohm | 137 to 138 ohm, 109 to 115 ohm | 15.43 pF |
