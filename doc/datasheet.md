@@ -45,7 +45,7 @@ Every figure below comes from transient simulation in ngspice of the transistor-
 | Efficiency | 200 uA | 48.6 | | | 65 (goal) | % |
 | Model against transistors, open loop | 50 to 200 uA, largest | 0.74 | 1.00 | 0.80 | 2 | % |
 
-The figures come from the clean-clone CI run of commit "Read the pump devices through the project's netlist reader instead of a second parser" (the same figures as commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget" (`signoff run signoff/doubler.toml`), on the extracted pump core. The mismatch row holds the mean and 3 sigma of 10 fixed-seed mismatch samples at tt. The model row gives the largest of the three loads at each corner. The efficiency goal of 65% is not met, partly because the charge of the driver rail is drawn from VDD twice.
+The figures come from the clean-clone CI run of commit "Read the pump devices through the project's netlist reader instead of a second parser" (`signoff run signoff/doubler.toml`), which gave the same figures as commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget", on the extracted pump core. The mismatch row holds the mean and 3 sigma of 10 fixed-seed mismatch samples at tt. The model row gives the largest of the three loads at each corner. The efficiency goal of 65% is not met, partly because the charge of the driver rail is drawn from VDD twice.
 
 ## Operation
 
