@@ -15,7 +15,8 @@ with VOUT held high} 460 -470 0 0 0.2 0.2 {}
 T {4 pF holds VAUX between slice packets} 560 -220 0 0 0.2 0.2 {}
 T {VMAX, the higher of VDD and VOUT} 560 -860 0 0 0.3 0.3 {}
 T {well rail VW, the higher bootstrap peak} 1240 -760 0 0 0.3 0.3 {}
-T {Mw_A is on while GN_A is kicked and GN_B refreshed} 1240 -720 0 0 0.2 0.2 {}
+T {Mw_A is on while GN_A is kicked and GN_B refreshed. 1 um, because between
+the kicks the pair also leaks VW into the low node} 1240 -720 0 0 0.2 0.2 {}
 T {1 pF, up from 0.5 pF, so the drawn
 wiring on VW keeps its ripple below the top plates at fast} 1620 -320 0 0 0.2 0.2 {}
 T {start doubler in the VDD domain} 1960 -800 0 0 0.3 0.3 {}
@@ -134,8 +135,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 840 -620 0 0 {name=Mm2 w=2u l=0.45u ng=1 m=1 mode
 C {lab_pin.sym} 620 -720 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 860 -740 0 1 {name=l7 lab=VOUT}
 C {lab_wire.sym} 500 -540 0 0 {name=l8 lab=VMAX}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -500 0 1 {name=Mw_A w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -500 0 0 {name=Mw_B w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -500 0 1 {name=Mw_A w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -500 0 0 {name=Mw_B w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -620 0 0 {name=l10 lab=GN_A}
 C {lab_pin.sym} 1520 -620 0 1 {name=l11 lab=GN_B}
 C {lab_pin.sym} 1250 -420 0 0 {name=l12 lab=VW}

@@ -41,8 +41,8 @@ T {36 ohm at slow. L = 0.25 um cuts the
 leakage at ff and 85 C sixfold} 3430 -150 0 0 0.2 0.2 {}
 T {33 ohm at slow, part of R_c} 3430 50 0 0 0.2 0.2 {}
 T {charge switch with bootstrapped gate} -360 400 0 0 0.3 0.3 {}
-T {17 um, up from 12 um, so the kick ratio stays near 0.7
-with the drawn wiring on GN and K} -540 800 0 0 0.2 0.2 {}
+T {22 um, so the kick ratio holds with the wider
+charge switch and the drawn wiring on GN and K} -540 800 0 0 0.2 0.2 {}
 T {Mnr refreshes GN to VDD while K is low. It is 3 um, because the
 back bias from NR otherwise leaves GN short of VDD for 200 ns after a start.
 NR, the well of Mnr, follows VDD while GN is kicked
@@ -420,7 +420,7 @@ C {lab_wire.sym} 3220 0 0 0 {name=l20 lab=B2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3350 -60 0 0 {name=Mb3p w=112u l=0.25u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3350 60 0 0 {name=Mb3n w=28u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3500 0 0 1 {name=l21 lab=BOT}
-C {sg13g2_pr/cap_cmim.sym} -280 690 2 1 {name=Cb w=17u l=17u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -280 690 2 1 {name=Cb w=22u l=22u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -340 600 0 0 {name=l22 lab=K}
 C {lab_pin.sym} -220 500 0 0 {name=l23 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} -180 600 0 0 {name=Mnr w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -430,7 +430,7 @@ C {lab_pin.sym} -40 600 0 0 {name=l24 lab=GN}
 C {lab_pin.sym} -40 720 0 0 {name=l25 lab=VDD}
 C {opin.sym} 130 660 0 0 {name=p21 lab=NR}
 C {opin.sym} 260 780 0 0 {name=p22 lab=GN}
-C {sg13g2_pr/sg13_hv_nmos.sym} -180 920 2 1 {name=Mnc w=40u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -180 920 2 1 {name=Mnc w=60u l=0.45u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -160 840 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} -60 920 0 1 {name=l27 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 180 920 2 1 {name=Mpo w=80u l=0.45u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}

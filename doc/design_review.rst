@@ -91,7 +91,7 @@ The plan of the doubler was reviewed before design work by working concrete case
      - control had no power-up state. With TL high and DONE low after a supply ramp, PRECHARGE and DISCHARGE were on together (511 uA at tt until the first DECIDE, for ever with CLK stopped), and with DONE high the precharge was skipped.
      - medium
      - The precharge counter is replaced by an RC timer (1 Mohm rhigh, 0.8 pF MIM) that powers up empty, so DONE is low after every ramp, and TL is cleared while DONE is low. A start-up run at slow that stopped at 1.39 V was traced to a second cause in the reservoir: its well rail sagged below VDD while VOUT sat between VDD and VDD plus a threshold, so the precharge switch conducted backwards. The rail capacitor went from 2 to 8 pF. A pull-up of the precharge gate from VOUT was tried first and drew 690 uA in power-down at fast, where VOUT is held at 0 V, so it was removed.
-     - Rows control_powerup and control_powerup_state in CI: a supply ramp with DECIDE held low (clock stopped) from each of the four forced states of DONE and TL, every corner. The counter design fails this bench. Row startup in CI.
+     - Rows control_powerup and control_powerup_state in CI: a supply ramp with DECIDE held low (clock stopped) from each of the four forced states of DONE and TL, every corner. The counter design fails this bench. Row startup in CI. Start-up of the whole doubler from the same four states, held until the middle of the ramp, outside CI, in the table below.
    * - C6
      - CI took 47.6 minutes on 8 cores and 280 CPU minutes, too long for a 2-core machine.
      - high
@@ -102,6 +102,114 @@ The plan of the doubler was reviewed before design work by working concrete case
      - medium
      - clock_gen, comparator, control, divider and reservoir are drawn in xschem with wires and a small library of drawn gate cells, and their generator is retired. pump_core is still generated from its device list, because its drive and layout changed in this round.
      - ``make compare`` (netgen, flattened, sizes compared): every redrawn cell matches its earlier netlist uniquely (clock_gen 93, comparator 39, divider 18, reservoir 31 and control 51 devices). pump_core is listed as open.
+
+Case C4 was also run on the whole doubler, once and outside CI, with ``make powerup-states``, which calls ``signoff sim signoff/doubler.toml startup --corner tt,slow,fast --at hold=1 --at done0=0,1 --at tl0=0,1 -j 4``. The startup bench (supply ramp from 0.1 to 2.1 us, 200 uA) then ties DONE and TL through 200 ohm to VSS or to the ramping VDD, as the state under test asks, and opens both switches at 1.1 us, the middle of the ramp. From there control must correct its state on its own. Unlike the rest of this table, these figures come from the extracted pump core (capacitance only, parallel fingers merged), with the other cells on their schematic netlists. The core is the one with the 60 um charge switches, 22 um bootstrap capacitors and the 1 um VW pair. The limits are those of the startup row (at most 5 us) and the startup_top_plate row (at least -0.3 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - DONE
+     - TL
+     - Corner
+     - Settle time (us)
+     - Lowest top plate (V)
+     - startup
+     - startup_top_plate
+   * - low
+     - low
+     - tt
+     - 2.4128
+     - -0.1850
+     - met
+     - met
+   * - low
+     - high
+     - tt
+     - 2.4127
+     - -0.1836
+     - met
+     - met
+   * - high
+     - low
+     - tt
+     - 2.4128
+     - -0.1805
+     - met
+     - met
+   * - high
+     - high
+     - tt
+     - 2.4128
+     - -0.1791
+     - met
+     - met
+   * - low
+     - low
+     - slow
+     - 3.5185
+     - -0.000003
+     - met
+     - met
+   * - low
+     - high
+     - slow
+     - 3.5185
+     - -0.000003
+     - met
+     - met
+   * - high
+     - low
+     - slow
+     - 3.5185
+     - -0.000003
+     - met
+     - met
+   * - high
+     - high
+     - slow
+     - 3.5185
+     - -0.000003
+     - met
+     - met
+   * - low
+     - low
+     - fast
+     - 2.1129
+     - -0.1291
+     - met
+     - met
+   * - low
+     - high
+     - fast
+     - no figure
+     - no figure
+     - not measured
+     - not measured
+   * - high
+     - low
+     - fast
+     - 2.0815
+     - -0.1764
+     - met
+     - met
+   * - high
+     - high
+     - fast
+     - 2.0815
+     - -0.1764
+     - met
+     - met
+   * - low
+     - high
+     - fast, steps of at most 90 ps
+     - 2.1105
+     - -0.1255
+     - met
+     - met
+
+Eleven of the 12 runs finished and met both rows. The run at fast with DONE held low and TL held high stopped at 1.86 us with 'timestep too small' at node clk, the convergence failure at the clock pin that the test-mode bench avoids with a step limit, so it gave no figure. A copy of its deck with steps of at most 90 ps (last row) ran through and met both rows. At tt and slow the four states settle within 0.1 ns of each other, and the lowest top plate differs by at most 6 mV. At fast the timer has reached the DONE threshold by 1.1 us, so the two runs with DONE held high skip the precharge during the ramp. They settle 31 ns earlier than the run with both held low, with a lowest top plate of -0.176 V against -0.129 V.
+
+In the tt run with DONE low and TL high, on the core before the bootstrap capacitors went from 20 to 22 um and the VW pair from 2 to 1 um (control is the same), DONE and TL stayed within 1.4 mV of their forced levels until 1.1 us. TL fell below half of VDD 0.6 ns after the release and DISCHARGE 3.5 ns after it, while PRECHARGE stayed on, so PRECHARGE and DISCHARGE were on together for 3.5 ns at a VDD of 0.6 V. The measure of the control_powerup bench, which counts overlap only above half of the settled supply, reads 0 ns for it. DONE rose at 1.51 us and ended the precharge. The design notes (section "Clock generator and control") give the levels at each step.
 
 Review of the reworked drive
 ----------------------------
@@ -121,17 +229,17 @@ The reworked switch drive of pump_core was given to a reviewer who had no part i
      - After a supply ramp with both phases low, VW ends at 0.42 V (slow) to 0.69 V (fast), and the first transfers lift top plates, slice plates and bootstrap nodes up to 0.96 V above the VW well, and a start doubler plate 0.72 V above the VAUX well.
      - high
      - The start doubler PMOS have a well of their own (the higher of the two doubler plates). A sense that held the bottom plates until VW was up cut the rest to 0.63 to 0.84 V but cost 300 ns of start and 7 mV of charging at slow, and was not kept. Open.
-     - Row junction_forward (pump_powerup bench, every corner): 0.94 to 1.10 V against 0.3 V, listed in signoff/pending.
+     - Row junction_forward (pump_powerup bench, every corner): 0.84 to 1.25 V on the extracted core against 0.3 V, listed in signoff/pending with three attempts.
    * - D2
      - In power-down nothing refreshes the bootstrap nodes, and the first falls of K after release kick GN to 0.22 V at fast, so the refresh PMOS's VDD source was 1.10 V forward into its GN well.
      - medium
-     - The refresh PMOS well is switched to the higher of GN and VDD, so that junction stays reverse-biased. The dip of GN itself is open.
-     - Row bootstrap_low (pump_powerup bench): 0.42 to 1.25 V against 0.3 V, listed in signoff/pending. Row junction_forward covers the junction.
+     - The refresh PMOS well is switched to the higher of GN and VDD, so that junction stays reverse-biased. A refresh PMOS four times wider and an added NMOS refresh gated by KD cut the dip to 0.53 to 1.00 V and 0.50 to 0.74 V and were not kept (design notes). The dip of GN itself is open.
+     - Row bootstrap_low (pump_powerup bench): 0.55 to 1.74 V on the extracted core against 0.3 V, listed in signoff/pending with three attempts. Row junction_forward covers the junction.
    * - D3
      - The Miller charge of the 2.4 V edges of GP and K lifts the thin-oxide sense nodes SG and SK to 1.50 and 1.41 V at fast.
      - medium
-     - A 75 fF MIM load on SG and on SK. A series node of the GPON request gate still reaches 1.37 V once at release at fast.
-     - Row lv_stress (pump_powerup bench): met at tt and slow, 1.37 V at fast against 1.32 V, listed in signoff/pending.
+     - A 75 fF MIM load on SG and on SK. On the extracted core a bottom plate still reaches 1.365 V at the first charge phase at fast, and the thin-oxide inverter outputs overshoot their rails by 10 to 40 mV. A bottom-plate driver twice as wide (1.351 V) and 100 fF sense loads as well (1.346 V) were not kept.
+     - Row lv_stress (pump_powerup bench): met at tt and slow, 1.365 V at fast against 1.32 V, listed in signoff/pending with three attempts.
    * - D4
      - The gate-off level of the output PMOS is VAUX, which sits 0.2 to 0.4 V below 2VDD, so in test mode with VOUT near 2VDD the charging half's PMOS sees 0.33 V of source-to-gate voltage and returns 1.38% of a packet at fast.
      - low
@@ -237,19 +345,19 @@ Each block's shortest bench was run once outside CI (``signoff sim``) at four co
      - 0.53, 0
      - 0.45, 0
    * - pump: delivered (uA), charging plate below VDD (mV), top plate over well (V)
-     - 988, 5.6, -0.068
-     - 448, **38.4**, -0.039
-     - 374, **20.5**, -0.150
-     - 999, 18.9, **+0.073**
+     - 981, 0.4, -0.200
+     - 474, 12.4, -0.108
+     - 384, 17.3, -0.049
+     - 1007, 2.6, -0.069
    * - pump, VOUT 0.2 V below 2VDD: delivered (uA), top plate over well (V)
-     - 219, -0.043
-     - 235, -0.025
-     - 206, -0.169
-     - 213, **+0.103**
+     - 215, -0.176
+     - 251, -0.102
+     - 210, -0.067
+     - 214, -0.047
    * - pump_leak: current into VOUT (nA)
      - 1.6e-6
      - 0.069
      - 1.2e-6
      - 0.047
 
-The pump rows were run again on the extracted core with the reworked drive (``make crossings``, which runs ``signoff sim`` of the pump bench on the merged extraction with the four corners of ``signoff/extra/crossings.toml``). The comparator, clock_gen, control and pump_leak rows come from the schematic netlists before that rework, and those blocks have not changed since. Every block works at every crossing, and the operating point at ss_cold_high now converges. Three figures miss a row that CI holds at its own corners, and they are listed in signoff/pending: the charging plate at ff_hot_low (38.4 mV against 20 mV, where the hot thick-oxide switch has only the low supply for its gate) and at ss_passives_fast (20.5 mV), and a top plate 73 mV (103 mV in the test-mode case) above its n-well at ff_passives_slow, where the small MIM density of the slow passives lets VW ripple more.
+The pump rows come from ``make crossings``, which runs ``signoff sim`` of the pump bench on the merged extraction of the drawn core with the four corners of ``signoff/extra/crossings.toml``. The comparator, clock_gen, control and pump_leak rows come from the schematic netlists before the drive was reworked, and those blocks have not changed since. Every block works at every crossing, and every row of the pump bench is met. The first core with the reworked drive missed the charging-plate row at ff_hot_low (38.4 mV against 20 mV) and at ss_passives_fast (20.5 mV), and had a top plate 73 mV (103 mV in the test-mode case) above its n-well at ff_passives_slow. The charge switches went from 40 to 60 um, the bootstrap capacitors from 17 to 22 um and the VW pair from 2 to 1 um to mend them (design notes).

@@ -10,12 +10,12 @@ set dry 0
 # Nets: X stands for X_A in half A and X_B in half B, X~ for the other half's net;
 # a star takes the side letter in place (X* is XA in half A, X*~ is XB).
 set half {
-    {mos w sg13_hv_pmos 2 0.45 1 {VW GN~ GN VW}}
-    {mim cb 17 {GN K}}
+    {mos w sg13_hv_pmos 1 0.45 1 {VW GN~ GN VW}}
+    {mim cb 22 {GN K}}
     {mos nr sg13_hv_pmos 3 0.45 1 {GN K VDD NR}}
     {mos nw1 sg13_hv_pmos 1 0.45 1 {NR GN VDD NR}}
     {mos nw2 sg13_hv_pmos 1 0.45 1 {NR VDD GN NR}}
-    {mos nc sg13_hv_nmos 40 0.45 8 {TOP GN VDD VSS}}
+    {mos nc sg13_hv_nmos 60 0.45 12 {TOP GN VDD VSS}}
     {mos sn sg13_hv_nmos 10 0.45 2 {XS GN VDD VSS}}
     {mos sp sg13_hv_pmos 10 0.45 2 {VAUX GP XS VW}}
     {feed TOP m6}

@@ -56,7 +56,7 @@ The project's own rows come from the reviews of the plan, of the first circuit, 
 | Comparator decision, 2 mV overdrive | 2 ns | 1.51 ns | slow | met | schematic |
 | Precharge and discharge on together after a ramp, four power-up states | 0 ns | 0 ns | every corner | met | schematic |
 
-The three open rows come from the first transfers after a supply ramp, before the well rail VW is pumped up, and are listed in `signoff/pending` with their attempts. The pump bench at four crossings of the ranges (`make crossings`) misses the charging-plate row at ff, 85 C, 1.08 V and the top-plate row at ff, 85 C, 1.32 V with the slow passives, which is listed there as well.
+The three open rows come from the first edges after a supply ramp or a power-down, and each is listed in `signoff/pending` with its best figure and three recorded attempts (design notes). The pump bench at four crossings of the ranges (`make crossings`) meets every row of the pump bench (design review). Start-up of the whole doubler from each of the four power-up states of control, held until the middle of the supply ramp, runs outside CI (`make powerup-states`, on the extracted core). In its last run 11 of the 12 simulations met the start-up and top-plate rows, and the run at fast with DONE low and TL high stopped with 'timestep too small' at node clk. A copy of that run with steps of at most 90 ps met both rows (see the design review). The control_powerup bench sets its states without a hold, so its forced high levels fade before the supply starts to rise (see the design notes).
 
 The last CI run on a clean clone (commit "Read the pump devices through the project's netlist reader instead of a second parser", `HOME=$(mktemp -d) bash .ci/run` under `time`) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 19.2 minutes of wall time on 8 cores and 134.0 CPU minutes (user time), inside the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. Earlier runs of nearly the same simulations took 136.4 and 143.6 CPU minutes, and one with 10 us no-load runs and 100 ps load steps 152.1, so the margin is not large (see the design notes).
 
@@ -66,20 +66,20 @@ The last CI run on a clean clone (commit "Read the pump devices through the proj
 
 ![Drawn pump core](doc/pump_core_layout.png)
 
-The pump core is drawn by `layout/pump_core.tcl`, a Magic script that uses the kit's own generators for every transistor and MIM unit. The MIM units sit at the bottom in four columns (A B A B): the flying capacitors take the upper two rows, and the lowest row holds the driver slices in the inner columns and the start doubler in the outer ones. Above them the two halves are mirror images about the VOUT spine, each folded into four rows that follow the drive chain, and the shared devices (the VAUX start switches, the VMAX selector and the VAUX and VW capacitors) take the top row. Each row has a routing channel below it, with one Metal3 track for each net and a Metal4 riser from every terminal. Each thick-oxide PMOS well has its own substrate guard ring.
+The pump core is drawn by `layout/pump_core.tcl`, a Magic script that uses the kit's own generators for every transistor and MIM unit. The MIM units sit at the bottom in four columns (A B A B): the flying capacitors take the upper two rows, and the lowest row holds the driver slices in the inner columns and the start doubler in the outer ones. Above them the two halves are mirror images about the VOUT spine, each folded into five rows that follow the drive chain, and the shared devices (the VAUX start switches, the VMAX selector and the VAUX and VW capacitors) take the top row. Each row has a routing channel below it, with one Metal3 track for each net and a Metal4 riser from every terminal. Each thick-oxide PMOS well has its own substrate guard ring.
 
 To add or remove a device in a half, you edit its line in the list `half` of the script (or `common` for a shared device), and the same device in `cells/pump_half.sch` or `cells/pump_core.sch`, because LVS compares the two. A `{row}` line starts a new row. The tracks, risers and row ends are derived from the list.
 
-`signoff run signoff/pump_core.toml` signs off the core alone: KLayout DRC, LVS with Magic and netgen, capacitance extraction, the planted layout fault, and the delivery row of the pump bench on the extracted core at all three corners. The figures below come from `signoff sim` runs of the pump bench on signoff's extraction (one line a finger) and on the schematic, made while the drive was resized for the drawn wiring; the CI figures on the merged extraction are in the results above.
+`signoff run signoff/pump_core.toml` signs off the core alone: KLayout DRC, LVS with Magic and netgen, capacitance extraction, the planted layout fault, and the delivery row of the pump bench on the extracted core at all three corners. The figures below come from `signoff sim signoff/doubler.toml pump --corner slow,fast --at vhold=1.1,1.8`, once on the merged extraction of the drawn core and once with `--schematic`, after the charge switches were widened to 60 um and the VW pair narrowed to 1 um. The CI figures are in the results above.
 
 | Figure | Value |
 |---|---|
-| Area | about 176,400 um2 |
-| Extracted wiring | 3.5 pF, capacitance only, 602 capacitors |
-| Pump delivery into 1.8 V at slow, extracted (schematic) | 345.7 uA (365.1 uA) |
-| Charging plate below VDD at slow, extracted (schematic) | 14.4 mV (3.8 mV) |
-| Pump delivery into 1.1 V at slow, extracted (schematic) | 677.5 uA (697.6 uA) |
-| Top plate above its n-well at fast, extracted (schematic) | -1.6 mV (-0.196 V) |
+| Area | about 195,700 um2 |
+| Extracted wiring | 3.8 pF, capacitance only, 563 capacitors |
+| Pump delivery into 1.8 V at slow, extracted (schematic) | 358.5 uA (373.0 uA) |
+| Charging plate below VDD at slow, extracted (schematic) | 9.5 mV (0.6 mV) |
+| Pump delivery into 1.1 V at slow, extracted (schematic) | 720.8 uA (696.7 uA) |
+| Top plate above its n-well at fast, extracted (schematic) | -0.132 V (-0.317 V) |
 | LU.b and wide-line spacing violations | 0 |
 
 ## Averaged model
@@ -124,6 +124,7 @@ Other targets:
 | `make model` | runs the averaged model alone in Icarus on the typical figures |
 | `make model-bench` | runs the model bench at the typical corner |
 | `make crossings` | runs the pump bench at the four crossings of the specification's ranges |
+| `make powerup-states` | runs the startup bench at tt, slow and fast from each of the four power-up states of DONE and TL, held until 1.1 us (about 50 CPU minutes, outside CI) |
 | `make compare OLD=folder` | compares each cell, flattened, device by device with earlier netlists in netgen |
 | `make picture`, `make plots` | redraw `doc/pump_core_layout.png` from the built GDS, and the datasheet curves from the last sign-off run |
 
@@ -153,7 +154,7 @@ The doubler configuration simulates the drawn pump core from its extraction and 
 |---|---|---|
 | regulation | whole doubler with 0, 100 or 200 uA, 1.4 us under load and 8 us without | vout_avg, vout_pp_mv, idd_ua, efficiency_pct, firings, window_us |
 | wake | power-down released at 0.3 us, 200 uA, 4 us | settle_us, top_min_v |
-| startup | VDD ramp from 0.1 to 2.1 us, 200 uA, 4.5 us | settle_us, top_min_v |
+| startup | VDD ramp from 0.1 to 2.1 us, 200 uA, 4.5 us, from the state of DONE and TL set by done0 and tl0 and held until 1.1 us with hold=1 (all 0 by default) | settle_us, top_min_v |
 | step | 0 to 200 uA at 0.8 us and back at 2 us | error_mv |
 | testmode | TEST high with 50 uA to 0.8 us and 200 uA to 1.6 us, then TEST low | v50_v, v200_v, rout_ohm, vout_exit_v |
 | powerdown | PD high with CLK running | idd_ua |

@@ -82,6 +82,10 @@ An independent review of the reworked drive (cases D1 to D5 in the design review
 
 **Bottom plates held until VW is up.** A sense of VW above VDD held both bottom plates low through a series NMOS in the bottom-plate driver, and tied VW to VAUX until then. It cut the largest forward junction to 0.63 to 0.84 V, but the bottom plates then started 300 ns after the phases at slow and the charging plate ended 18.5 mV below VDD at slow with VOUT at 1.8 V (11.4 mV without it). It was not kept. Without it the pump_powerup bench gives 0.94 to 1.10 V at the first transfers (row junction_forward, open). The junctions conduct for about 50 ns, until the bootstrap peaks have pumped VW up.
 
+**Later attempts at the bootstrap dip.** In power-down and after a supply ramp both halves sit in the charge state, with K high and the bottom plates low. K rose with the ramp (or GN leaked down during power-down) while the refresh PMOS was off, so GN sits near VDD without its kick, and the first fall of K after release pulls it down by about 0.8 of VAUX. Two more mends were run on the pump_powerup bench at all three corners, on the extracted core before the charge switch was widened (see below), with the device edited in the merged netlist. A refresh PMOS four times wider (12 um) gave 0.53 to 1.00 V (0.65 to 1.33 V before). A second refresh device, a 10 um hv NMOS from VDD to GN gated by KD (high while K is low), gave 0.50 to 0.74 V, because a device that refreshes from VDD can catch GN only a threshold below VDD within the 1 ns edge of K. Neither meets the 0.3 V of the row, and neither was kept. Meeting it needs an idle state with K low and GN refreshed, which this drive can't give while the bottom plate is K inverted and both bottom plates must be low in power-down. The row stays open with three attempts (the switched refresh well above, and these two).
+
+**Later attempts at the thin-oxide stress.** On the extracted core (before the charge switch was widened, with each change edited into the merged netlist) the largest thin-oxide pair at fast is a bottom plate against VSS (1.357 V at the first charge phase with VOUT at 0 V), because the charge switch lifts the top plate toward VDD while the bottom plate is still high, and the driver PMOS carries that current back into VDD. The bottom-plate driver PMOS at twice its width (224 um) gave 1.351 V, with the next pairs at SG (31 mV below VSS). With SG and SK loaded by 100 fF instead of 75 fF as well, it gave 1.346 V, and the largest pair was then the bottom-plate sense output (BSN), 26 mV below VSS on every rising edge of the bottom plate. At fast every thin-oxide inverter in the core overshoots its rails by 10 to 40 mV on the Miller charge of its input edge, so the row's 1.32 V, which equals the supply at fast, holds only for a circuit without any overshoot. Neither change was kept. The row stays open with three attempts (the MIM loads on SG and SK above, and these two).
+
 ## Comparator
 
 **Wrong decisions 2 mV from the threshold.** The first StrongARM decided wrongly for inputs up to 2 mV apart, because the input pair's channel charge kicked back onto VFB and VREF as SAMPLE rose. Dummy devices with drain and source tied to the tail node (SWING) now take the opposite charge.
@@ -101,6 +105,22 @@ An independent review of the reworked drive (cases D1 to D5 in the design review
 **Counter lost its state at fast.** Stage 4 of the counter in control dropped its value at the fast corner. Each stage now has its own local clock inverters, and its feedback is weak enough to lose to the input path while the two clock phases overlap.
 
 **control had no power-up state.** After a supply ramp with PD low, the DONE latch and the test-mode latch (TL) of the counter design kept whatever state the ramp left. With TL high and DONE low, PRECHARGE and DISCHARGE were on together (511 uA at tt until the first DECIDE, and for ever with CLK stopped), and with DONE high the precharge was skipped. The seven-stage counter (222 transistors, the largest block of the doubler for a 64-count delay) was replaced by an RC timer: a switched 1 Mohm rhigh resistor charges a 0.8 pF MIM capacitor from the release of PD or from the supply ramp, and DONE is the capacitor voltage through two inverters. DONE is therefore a function of a capacitor that powers up empty, and TL is cleared while DONE is low. The cell has 44 transistors. The control bench gives a precharge of 0.49 us at tt, 0.72 us at slow and 0.33 us at fast, against 0.64 us for 64 decisions. The control_powerup bench ramps the supply with DECIDE held low (clock stopped) from each of the four forced states of DONE and TL, and finds no overlap of PRECHARGE and DISCHARGE and the right states after the ramp. On the counter design the same bench never ends the precharge (its measure fails), and the run is void.
+
+**Start-up of the whole doubler from the four states.** The startup bench takes the power-up state of control as three parameters. done0 and tl0 set DONE and TL by `.ic`, and hold=1 keeps them there while the supply rises. The `.ic` alone does not last, because VDD stays at 0 V for the first 0.1 us. In a 0.3 us copy of the tt run with both forced high and no hold, DONE fell to 0.10 V and TL to 0.39 V within 1 ns, and they were at 0.08 and 0.20 V when the ramp began. The control_powerup bench sets its states by `.ic` alone in the same way, and a copy of it at tt with both forced high showed the same fall (DONE at 45 mV and TL at 0.37 V after 1 ns), so it checks the ramp from what is left of the forced state.
+
+With hold=1 the bench ties DONE and TL through 200 ohm switches (1e12 ohm open) to VSS or to the ramping VDD, which overrides the minimum gates that drive the two nodes, and opens both switches at 1.1 us, the middle of the ramp. From there control must correct its state on its own. In a 1.3 us run at tt with both held high, the two nodes stayed within 1.5 mV of their sources from 1 ns to 1.1 us, and control pulled both low within 2 ns of the release. The switches are placed inside an `.if` block, so the default run (hold=0) does not contain them. With the switches in the deck but open, the default run at tt took other time steps (53022 points against 53025) and settled in 2.48224 us instead of 2.48228 us. With the `.if`, the default run at tt gave the same vectors, point for point, as the bench with done0 and tl0 alone (2.48228 us and -0.173292 V). After the bootstrap capacitor went to 22 um, a copy of the default tt run gave 2.41281 us and -0.184915 V, and a copy of the bench without done0, tl0 and hold gave 2.41282 us and -0.184915 V.
+
+You run the four held states at tt, slow and fast with `make powerup-states`, which calls `signoff sim signoff/doubler.toml startup --corner tt,slow,fast --at hold=1 --at done0=0,1 --at tl0=0,1 -j 4 --out build/explore/powerup_states`. Its 12 runs take about 50 CPU minutes (48 CPU minutes and 8.7 minutes on six cores in the last run), which CI's budget can't hold, so it is not part of CI. Like every run of the doubler configuration, it simulates the extracted pump core (capacitance only, parallel fingers merged) and the schematic netlists of the other cells. In its last run, on the core with the 60 um charge switches, 22 um bootstrap capacitors and 1 um VW pair, 11 simulations finished and met both rows. Start-up settled in 2.413 us at tt, 3.519 us at slow and 2.082 to 2.113 us at fast, and the lowest top plate was -0.179 to -0.185 V at tt, -3 uV at slow and -0.129 to -0.176 V at fast. The run at fast with DONE low and TL high stopped at 1.86 us with 'timestep too small' at node clk. A copy of its deck with steps of at most 90 ps ran through and gave 2.110 us and -0.126 V. An earlier run of the target, on the core with 20 um bootstrap capacitors and the 2 um VW pair, finished all 12 runs (2.482 us at tt, 3.528 us at slow, 2.071 to 2.126 us at fast). The design review lists each run.
+
+At fast the timer has reached the DONE threshold by the release, so the runs with DONE held high skip the precharge. On the earlier core, in the run with DONE held high and TL low, DONE stayed at VDD after 1.1 us and PRECHARGE never rose above 49 mV. On the present core a 2 us copy of the fast run with DONE held low saw DONE rise within 1 ns of the release, with the timer at 0.27 V and VDD at 0.66 V.
+
+In the tt run with DONE low and TL high on the earlier core, a copy of the deck that also saved the control nodes gave the same 53036 points and figures as the run of the target. DONE and TL stayed within 1.4 mV of their forced levels until 1.1 us. After the release TL fell below half of VDD in 0.6 ns and DISCHARGE in 3.5 ns, while PRECHARGE stayed on, so PRECHARGE and DISCHARGE overlapped for 3.5 ns at a VDD of 0.6 V. The overlap_ns measure of the control_powerup bench counts only the time above half of the settled supply and reads 0 ns for it. DONE rose at 1.51 us and ended the precharge.
+
+| Time (us) | VDD (V) | DONE (V) | TL (V) | PRECHARGE (V) | DISCHARGE (V) |
+|---|---|---|---|---|---|
+| 1.0 | 0.540 | 0.000 | 0.539 | 0.534 | 0.540 |
+| 1.2 | 0.660 | 0.000 | 0.000 | 0.658 | 0.000 |
+| 1.5 | 0.840 | 0.044 | 0.000 | 0.839 | 0.000 |
 
 ## Benches
 
@@ -243,6 +263,32 @@ The extracted figures below come from `signoff sim` runs of the pump, pump_start
 
 On the extracted core every held output delivers at least 615 uA at slow, 1121 uA at tt and 1584 uA at fast, and the lowest top plate is 0.48 V (fast, 0.2 V). The schematic's hv pair at fast went from 2.96 to 3.12 V with the larger kick, because the estimates on GN are lighter than the drawn wiring. The margin that is left on the extracted core is thin at fast (1.6 mV below VW). With the output 0.2 V below 2VDD at fast a top plate rises 28 mV above VW, which no row covers. pump_powerup was not run after this change.
 
+
+## Charge switch and well rail for the crossings
+
+The crossings of the ranges (design review) found the charging plate 38.4 mV below VDD at ff, 85 C and 1.08 V with the slow MIM corner, and 20.5 mV at ss, -40 C and 1.08 V with the fast passives, against the 20 mV of the charging_plate row, which CI holds at slow. At 85 C the thick-oxide charge switch has lost mobility, its bootstrapped gate sits only about 0.8 VAUX above a 1.08 V supply, and the larger MIM of that corner lengthens the plate's time constant. The same run found a top plate 73 mV above VW at ff, 85 C and 1.32 V with the slow passives. There VW droops by about 90 mV between the fall of one bootstrap node and the rise of the other, because the cross-coupled VW pair then connects VW to the node that is still low.
+
+The charge switch went from 40 to 60 um (12 fingers), the bootstrap capacitor from 17 to 22 um a side, which more than restores the kick ratio with the larger gate, and each transistor of the VW pair from 2 to 1 um, which halves its leak into the low node. The drawn core grew from 176,400 to 195,700 um2, because each half's first row now spills into a fifth row. Every row of the pump bench is then met at all four crossings.
+
+These figures come from `signoff sim` of the pump bench on the merged extraction of each drawn core, at 1.8 V unless named (the crossings with `make crossings`).
+
+| Figure | Corner | Before | After |
+|---|---|---|---|
+| Charging plate below VDD (mV) | slow | 14.1 | 9.5 |
+| Charging plate below VDD (mV) | fast | 25.6 | 4.8 |
+| Charging plate below VDD (mV) | ff_hot_low | 38.4 | 12.4 |
+| Charging plate below VDD (mV) | ss_passives_fast | 20.5 | 17.3 |
+| Delivered (uA) | slow | 354.0 | 358.5 |
+| Top plate above VW (V) | fast | -0.0016 | -0.132 |
+| Top plate above VW (V) | ff_passives_slow | +0.073 | -0.069 |
+| Top plate above VW, 0.2 V below 2VDD (V) | ff_passives_slow | +0.103 | -0.047 |
+| Top plate above VW, output held at 1.4 V (V) | slow | -0.030 | +0.067 |
+| hv terminal pair, 0.2 V below 2VDD (V) | fast | 2.93 | 3.03 |
+| Largest drop of GN below VDD after power-up (V) | all | 1.33 | 1.74 |
+
+Three steps were run on the way, each on the extracted netlist with the change edited in. A 60 um switch with the 17 um capacitor gave 20.6 mV at ff_hot_low and left the top plates at VW there (-0.4 mV). With a 20 um capacitor it gave 16.1 mV, but the top plate at ff with the slow passives still rose 40 mV above VW. A VW capacitor of twice the area then cut that to 11 mV, but at slow VW took longer than the pump bench's 300 ns to come up, and the charging plate read 25.5 mV, so it was not kept. The narrower VW pair with the 22 um capacitor was kept.
+
+Note that two figures moved the wrong way, and no row holds them. With the output held at 0.2 or 1.4 V at slow, which the output passes through at start-up, a top plate now rises up to 70 mV above VW (30 mV below it before), because the narrower pair follows the larger delivery more slowly. That is well below the forward voltage at which the junction conducts. The larger kick also deepens the first dip of GN after a supply ramp (row bootstrap_low, open), and at tt with VOUT at 1.8 V the ramp now leaves GN without its kick (0.95 V, where the earlier core ended the ramp with GN at 1.86 V), so the first fall of K takes it to about -0.5 V. No junction of GN conducts there, because the refresh PMOS well and the VW pair wells stay at or above VDD, and the largest forward junction of the pump_powerup bench is unchanged (1.253 V against 1.243 V).
 
 ## Averaged model
 
