@@ -9,7 +9,7 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory; set split_files 1' -n -s -x -q
 FLATTEN := $(dir $(shell command -v xschem))../share/xschem/flatten.awk
 
-.PHONY: all setup netlists compare layout extract rules picture plots crossings test regulation clean
+.PHONY: all setup netlists compare layout extract rules picture plots crossings powerup-states test regulation clean
 
 # delete no built file as an intermediate
 .SECONDARY:
@@ -93,6 +93,10 @@ doc/pump_core_layout.png: build/layout/pump_core.mag tools/plot_layout.py
 # pump bench at the crossings of the specification's ranges, outside CI
 crossings: setup netlists extract
 	signoff sim signoff/extra/crossings.toml pump --corner ss_cold_high,ff_hot_low,ss_passives_fast,ff_passives_slow -j 2
+
+# whole-doubler start-up from each power-up state of DONE and TL, held to mid-ramp, outside CI (about 50 CPU minutes)
+powerup-states: setup netlists extract
+	signoff sim signoff/doubler.toml startup --corner tt,slow,fast --at hold=1 --at done0=0,1 --at tl0=0,1 -j 4 --out build/explore/powerup_states
 
 # datasheet curves from the last sign-off run of the doubler
 plots:

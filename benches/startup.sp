@@ -1,5 +1,5 @@
 * Start-up bench
-.param iload=200u
+.param iload=200u done0=0 tl0=0 hold=0
 .include $ROOT/spice/doubler.spice
 
 * supply ramp, inputs follow it
@@ -24,6 +24,23 @@ Vload vout load 0
 Bload load 0 i={iload}*0.5*(1+tanh((v(load)-0.2)/0.05))
 
 .ic v(vout)=0
+
+* force the timer output and test latch into the power-up state under test
+.ic v(xdut.xctl.done)={done0*vdd} v(xdut.xctl.tl)={tl0*vdd}
+
+* hold that state until the middle of the ramp (hold=1)
+* The gates cannot keep a forced level while VDD is near 0 V, so switches tie DONE and TL to
+* their share of VDD until 1.1 us. They sit in an .if because even open switches change the
+* default run's time steps, and Vrelease uses {hold} because signoff rejects an unused parameter.
+.if (hold == 1)
+Edonelevel donelevel 0 vdd 0 {done0}
+Etllevel tllevel 0 vdd 0 {tl0}
+Vrelease release 0 pwl(0 {hold} 1.1u {hold} 1.101u 0)
+Sdone xdut.xctl.done donelevel release 0 holdswitch
+Stl xdut.xctl.tl tllevel release 0 holdswitch
+.model holdswitch sw vt=0.5 vh=0 ron=200 roff=1e12
+.endif
+
 .tran 100p 4.5u
 .control
 set num_threads=1
