@@ -33,7 +33,7 @@ Stimer xdut.xctl.timer timerset release 0 startswitch
 Stl xdut.xctl.tl 0 release 0 startswitch
 .model startswitch sw vt=0.5 vh=0 ron=1 roff=1e16
 .ic v(vout)=1.70 v(xdut.xctl.timer)={vdd} v(xdut.xctl.tl)=0
-.tran 200p 3.05u
+.tran 100p 3.05u 0 90p
 .control
 set num_threads=1
 save v(vout) i(vload)

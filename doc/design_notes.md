@@ -160,6 +160,8 @@ The precharge switch is now a 200 um hv NMOS from VDD to VOUT with its gate on P
 
 **Convergence at the clock pin after the step to 200 ps.** The loaded regulation, step and test-mode benches were moved to 200 ps steps after side-by-side runs at one corner each gave the same figures within a tenth of each margin. In the last CI run the tt test-mode run and one mismatch sample stopped with 'timestep too small' at node clk, and the slow regulation, step and test-mode runs found no operating point. These rows are open; whether the step size or the reworked pump causes them has not been separated.
 
+**The load step stopped at the clock pin on the wider charge switches.** In the first CI run with the 60 um charge switches the step run at tt stopped at 3.018 us with 'timestep too small' at node clk, 32 ns before its end, with 200 ps steps. The step bench now takes steps of at most 90 ps, as the test-mode bench does. Side by side on the same netlists, `signoff sim signoff/doubler.toml step` gave 13.82 mV at tt (no figure before), 9.67 mV at slow (12.62 mV at 200 ps) and 13.52 mV at fast (13.54 mV), within a tenth of the 54 mV row's margin, and the three runs took 9.2 CPU minutes.
+
 ## Accuracy
 
 **Comparator offset near the whole mismatch budget.** With the cells redrawn, the netlist order changed and so did the fixed-seed draws. The 10-seed comparator_offset run at tt then gave a sigma of 7.72 mV at VFB, about 46 mV (3 sigma) at VOUT, more than the 42 mV of the first run and more than the budget. The input pair went from 3 to 4 um2 (4 um / 1 um, dummies 2 um / 2 um to keep the channel-charge cancellation) and the latch NMOS from 3 to 4.5 um wide. The same run gives 7.17 mV. An 8 um2 pair gave 4.63 mV but made 9 wrong decisions at slow and drew 33 uA at tt, so it was not kept. The comparator bench gives a decision of 1.51 ns at slow and 21.3 uA at tt (16.9 uA before).
