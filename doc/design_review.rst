@@ -25,8 +25,8 @@ The plan of the doubler was reviewed before design work by working concrete case
    * - R3
      - The plain sum of the two terms of the averaged relation overstates R_OUT by up to 40% near the corner where this design sits, so the model misses the 2% agreement row.
      - high
-     - The model is to use the settled two-phase relation, with the plain sum printed beside it.
-     - Not built. The model and the model_agreement row are listed as open items.
+     - The model uses the settled two-phase relation, and the model bench prints the plain sum beside it (sum_error_pct, rout_sum_ohm).
+     - Rows model_agreement (0.69 to 1.23% in the last CI run, against 2%) and model_output_resistance in CI. The plain sum overstates R_OUT by 38 to 43% there.
    * - R4
      - A dead time made in the VDD domain lets the outgoing bottom plate fall while its output PMOS is still on, and VOUT flows back.
      - high
@@ -90,18 +90,18 @@ The plan of the doubler was reviewed before design work by working concrete case
    * - C4
      - control had no power-up state. With TL high and DONE low after a supply ramp, PRECHARGE and DISCHARGE were on together (511 uA at tt until the first DECIDE, for ever with CLK stopped), and with DONE high the precharge was skipped.
      - medium
-     - The precharge counter is replaced by an RC timer (1 Mohm rhigh, 0.8 pF MIM) that powers up empty, so DONE is low after every ramp, and TL is cleared while DONE is low. A start-up run at slow that stopped at 1.39 V was traced to a second cause in the reservoir: its well rail sagged below VDD while VOUT sat between VDD and VDD plus a threshold, so the precharge switch conducted backwards. The rail capacitor went from 2 to 8 pF. A pull-up of the precharge gate from VOUT was tried first and drew 690 uA in power-down at fast, where VOUT is held at 0 V, so it was removed.
+     - The precharge counter is replaced by an RC timer (1 Mohm rhigh, 0.8 pF MIM) that powers up empty, so DONE is low after every ramp, and TL is cleared while DONE is low. A start-up run at slow that stopped at 1.39 V was traced to a second cause in the reservoir: its well rail sagged below VDD while VOUT sat between VDD and VDD plus a threshold, so the precharge switch conducted backwards. The rail capacitor went from 2 to 8 pF. A pull-up of the precharge gate from VOUT was tried first and drew 690 uA in power-down at fast, where VOUT is held at 0 V, so it was removed. The precharge PMOS and its rail were later replaced by an hv NMOS follower (review of the precharge switch below).
      - Rows control_powerup and control_powerup_state in CI: a supply ramp with DECIDE held low (clock stopped) from each of the four forced states of DONE and TL, every corner. The counter design fails this bench. Row startup in CI. Start-up of the whole doubler from the same four states, held until the middle of the ramp, outside CI, in the table below.
    * - C6
      - CI took 47.6 minutes on 8 cores and 280 CPU minutes, too long for a 2-core machine.
      - high
      - control went from 222 to 44 transistors. The loaded regulation runs end at 2 us instead of 3 us, wake at 4 us and start-up at 4.5 us instead of 6 us. Each change was checked side by side against the run before it (figures in the design notes and below).
-     - CI time of a clean clone, recorded in the README: 165.5 CPU minutes and 25.4 minutes on 8 cores, still over the 150 CPU-minute budget. The no-load runs grew from 6 to 9 us so that their last three firings are steady packets, which took back part of the saving.
+     - CI time of a clean clone, recorded in the README: 122.9 CPU minutes and 17.3 minutes on 8 cores in the last run, inside the 150 CPU-minute budget, with every row on the extracted core. The trials and the runs between are in the design notes (section CI time).
    * - C7
      - Every schematic was a generated list of devices with a label on every pin, and CI rejected an edit made in xschem.
      - medium
-     - clock_gen, comparator, control, divider and reservoir are drawn in xschem with wires and a small library of drawn gate cells, and their generator is retired. pump_core is still generated from its device list, because its drive and layout changed in this round.
-     - ``make compare`` (netgen, flattened, sizes compared): every redrawn cell matches its earlier netlist uniquely (clock_gen 93, comparator 39, divider 18, reservoir 31 and control 51 devices). pump_core is listed as open.
+     - Every cell is drawn in xschem with wires and a small library of drawn gate cells, and pump_core as one drawn half (pump_half) placed twice beside the parts the halves share. The generator and its CI step are retired.
+     - ``make compare`` (netgen, flattened, sizes compared): every redrawn cell matches its earlier netlist uniquely (clock_gen 93, comparator 39, divider 18, reservoir 31, control 51 and pump_core 141 devices, design notes). LVS of the drawn pump core against pump_half and pump_core in ``signoff run signoff/pump_core.toml``.
 
 Case C4 was also run on the whole doubler, once and outside CI, with ``make powerup-states``, which calls ``signoff sim signoff/doubler.toml startup --corner tt,slow,fast --at hold=1 --at done0=0,1 --at tl0=0,1 -j 4``. The startup bench (supply ramp from 0.1 to 2.1 us, 200 uA) then ties DONE and TL through 200 ohm to VSS or to the ramping VDD, as the state under test asks, and opens both switches at 1.1 us, the middle of the ramp. From there control must correct its state on its own. Unlike the rest of this table, these figures come from the extracted pump core (capacitance only, parallel fingers merged), with the other cells on their schematic netlists. The core is the one with the 60 um charge switches, 22 um bootstrap capacitors and the 1 um VW pair. The limits are those of the startup row (at most 5 us) and the startup_top_plate row (at least -0.3 V).
 

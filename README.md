@@ -14,51 +14,51 @@ A regulated push-pull charge-pump voltage doubler for IHP SG13G2, built from tra
 
 ## Results
 
-The figures below come from the `signoff run signoff/doubler.toml` of the last CI run on a clean clone (commit "Read the pump devices through the project's netlist reader instead of a second parser", the same figures as commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget"), except where a row names another run. Every row marked extracted core simulates the whole doubler (or the pump core alone, for the pump rows) with the pump core extracted from its drawn layout (capacitance only, parallel fingers merged) and the other cells on their schematics with estimated wire loads. Rows marked schematic simulate one block alone on its schematic, and rows marked model come from the averaged SystemVerilog model, whose parameters the model bench takes from the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs, rhigh wcs) and fast (ff, 1.32 V, 85 C, MIM wcs, rhigh bcs). Every row that is not met is listed in `signoff/pending` with its reason, and the verdict is SIGNOFF OPEN.
+The figures below come from the `signoff run signoff/doubler.toml` of the last CI run on a clean clone (commit "Cap the load-step run at 90 ps steps, where the tt run stopped at the clock pin"), except where a row names another run. Every row marked extracted core simulates the whole doubler (or the pump core alone, for the pump rows) with the pump core extracted from its drawn layout (capacitance only, parallel fingers merged) and the other cells on their schematics with estimated wire loads. Rows marked schematic simulate one block alone on its schematic, and rows marked model come from the averaged SystemVerilog model, whose parameters the model bench takes from the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs, rhigh wcs) and fast (ff, 1.32 V, 85 C, MIM wcs, rhigh bcs). Every row that is not met is listed in `signoff/pending` with its reason, and the verdict is SIGNOFF OPEN.
 
 | Row | Limit | Figure | Where | Status | From |
 |---|---|---|---|---|---|
-| Output at 100 uA, typical | 1.746 to 1.854 V | 1.7998 V | tt | met | extracted core |
-| Output from 0 to 200 uA | 1.746 to 1.854 V | 1.7934 to 1.8083 V | all | met | extracted core |
-| Output at 100 uA under mismatch, mean and 3 sigma | 1.746 to 1.854 V | 1.7726 to 1.8278 V | tt, 10 samples | met | extracted core |
+| Output at 100 uA, typical | 1.746 to 1.854 V | 1.8005 V | tt | met | extracted core |
+| Output from 0 to 200 uA | 1.746 to 1.854 V | 1.7937 to 1.8082 V | all | met | extracted core |
+| Output at 100 uA under mismatch, mean and 3 sigma | 1.746 to 1.854 V | 1.7731 to 1.8271 V | tt, 10 samples | met | extracted core |
 | Ripple, 0 to 200 uA | 50 mV | 29.8 mV | all (fast) | met | extracted core |
-| Wake to 2% of final, 200 uA | 5 us | 2.24 us | all (slow) | met | extracted core |
-| Start-up to 2% of final, 200 uA | 5 us | 3.56 us | all (slow) | met | extracted core |
-| Load step error, 0 to 200 uA | 54 mV | 22.5 mV | all (fast) | met | extracted core |
-| Output resistance in test mode | 1500 ohm | 981 ohm | all (slow) | met | extracted core |
-| No-load supply current | 40 uA | 39.1 uA | tt | met | extracted core |
+| Wake to 2% of final, 200 uA | 5 us | 2.21 us | all (slow) | met | extracted core |
+| Start-up to 2% of final, 200 uA | 5 us | 3.52 us | all (slow) | met | extracted core |
+| Load step error, 0 to 200 uA | 54 mV | 13.8 mV | all (tt) | met | extracted core |
+| Output resistance in test mode | 1500 ohm | 971 ohm | all (slow) | met | extracted core |
+| No-load supply current | 40 uA | 39.3 uA | tt | met | extracted core |
 | Power-down current | 1 uA | 0.39 uA | fast | met | extracted core |
-| Model against transistors, 50 to 200 uA | 2% | 1.00% | all (slow) | met | model and extracted core |
-| Efficiency at 200 uA (stretch) | 65% | 48.6% | tt | missed | extracted core |
+| Model against transistors, 50 to 200 uA | 2% | 1.23% | all (slow) | met | model and extracted core |
+| Efficiency at 200 uA (stretch) | 65% | 48.1% | tt | missed | extracted core |
 
 The project's own rows come from the reviews of the plan, of the first circuit, of the reworked switch drive and of the precharge switch. The worst figure of each is given.
 
 | Own row | Limit | Figure | Where | Status | From |
 |---|---|---|---|---|---|
-| Charging plate below VDD, pump alone at 1.8 V | 20 mV | 14.1 mV | slow | met | extracted core |
-| Pump delivery into 1.8 V | 250 uA | 354 uA | slow | met | extracted core |
-| Pump delivery into 0.2 V and 1.4 V | 250 uA | 633 uA | slow, 1.4 V | met | extracted core |
-| Pump delivery 20 mV above VDD | 250 uA | 696 uA | slow | met | extracted core |
-| Pump delivery 0.2 V below 2VDD | positive | 192 uA | slow | met | extracted core |
-| Pump started from discharged rails | 250 uA | 355 uA | slow | met | extracted core |
-| Reverse charge per edge | 2% | 1.7e-12 % | fast | met | extracted core |
-| Top plate above its n-well | 0 V | -0.0016 V | fast | met | extracted core |
-| Lowest top plate, output at 0.2 V | 0 V | 0.47 V | fast | met | extracted core |
-| hv terminal pair, test mode | 3.3 V | 2.93 V | fast | met | extracted core |
-| Lowest top plate after wake | -0.3 V | -0.12 V | slow | met | extracted core |
-| Lowest top plate during the supply ramp | -0.3 V | -0.23 V | fast | met | extracted core |
-| Output 2 us after TEST falls | 1.746 to 1.854 V | 1.7889 to 1.8109 V | all | met | extracted core |
-| Model's open-loop output resistance, slow, 200 uA | 1000 ohm | 986 ohm | slow | met | model |
-| Forward junction after power-up | 0.3 V | 1.24 V | fast, 1.8 V | open | extracted core |
-| Bootstrap node below VDD after power-up | 0.3 V | 1.33 V | fast | open | extracted core |
-| Thin-oxide terminal pair after power-up | 1.32 V | 1.36 V | fast | open | extracted core |
+| Charging plate below VDD, pump alone at 1.8 V | 20 mV | 9.5 mV | slow | met | extracted core |
+| Pump delivery into 1.8 V | 250 uA | 358 uA | slow | met | extracted core |
+| Pump delivery into 0.2 V and 1.4 V | 250 uA | 654 uA | slow, 1.4 V | met | extracted core |
+| Pump delivery 20 mV above VDD | 250 uA | 721 uA | slow | met | extracted core |
+| Pump delivery 0.2 V below 2VDD | positive | 193 uA | slow | met | extracted core |
+| Pump started from discharged rails | 250 uA | 357 uA | slow | met | extracted core |
+| Reverse charge per edge | 2% | 1.1e-12 % | slow | met | extracted core |
+| Top plate above its n-well | 0 V | -0.065 V | slow | met | extracted core |
+| Lowest top plate, output at 0.2 V | 0 V | 0.55 V | slow | met | extracted core |
+| hv terminal pair, test mode | 3.3 V | 3.03 V | fast | met | extracted core |
+| Lowest top plate after wake | -0.3 V | -0.014 V | slow | met | extracted core |
+| Lowest top plate during the supply ramp | -0.3 V | -0.18 V | tt | met | extracted core |
+| Output 2 us after TEST falls | 1.746 to 1.854 V | 1.7898 to 1.8111 V | all | met | extracted core |
+| Model's open-loop output resistance, slow, 200 uA | 1000 ohm | 967 ohm | slow | met | model |
+| Forward junction after power-up | 0.3 V | 1.25 V | fast, 1.8 V | open | extracted core |
+| Bootstrap node below VDD after power-up | 0.3 V | 1.74 V | tt, 1.8 V | open | extracted core |
+| Thin-oxide terminal pair after power-up | 1.32 V | 1.37 V | fast | open | extracted core |
 | Pump current into a discharged VOUT | 50 nA | 0.04 nA | fast | met | extracted core |
 | Comparator decision, 2 mV overdrive | 2 ns | 1.51 ns | slow | met | schematic |
 | Precharge and discharge on together after a ramp, four power-up states | 0 ns | 0 ns | every corner | met | schematic |
 
 The three open rows come from the first edges after a supply ramp or a power-down, and each is listed in `signoff/pending` with its best figure and three recorded attempts (design notes). The pump bench at four crossings of the ranges (`make crossings`) meets every row of the pump bench (design review). Start-up of the whole doubler from each of the four power-up states of control, held until the middle of the supply ramp, runs outside CI (`make powerup-states`, on the extracted core). In its last run 11 of the 12 simulations met the start-up and top-plate rows, and the run at fast with DONE low and TL high stopped with 'timestep too small' at node clk. A copy of that run with steps of at most 90 ps met both rows (see the design review). The control_powerup bench sets its states without a hold, so its forced high levels fade before the supply starts to rise (see the design notes).
 
-The last CI run on a clean clone (commit "Read the pump devices through the project's netlist reader instead of a second parser", `HOME=$(mktemp -d) bash .ci/run` under `time`) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 19.2 minutes of wall time on 8 cores and 134.0 CPU minutes (user time), inside the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. Earlier runs of nearly the same simulations took 136.4 and 143.6 CPU minutes, and one with 10 us no-load runs and 100 ps load steps 152.1, so the margin is not large (see the design notes).
+The last CI run on a clean clone (commit "Cap the load-step run at 90 ps steps, where the tt run stopped at the clock pin", `HOME=$(mktemp -d) bash .ci/run` under `time`) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 17.3 minutes of wall time on 8 cores and 122.9 CPU minutes (user time), inside the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. Earlier runs of nearly the same simulations took 118.8 to 152.1 CPU minutes (see the design notes).
 
 ![Start-up and wake](doc/startup_wake.png)
 
@@ -88,11 +88,11 @@ To add or remove a device in a half, you edit its line in the list `half` of the
 
 | Corner | Error at 50, 100 and 200 uA | R_OUT, model | R_c, R_t | C1 |
 |---|---|---|---|---|---|
-| tt | 0.74, 0.74, 0.73% | 747 to 750 ohm | 141 to 144 ohm, 126 to 134 ohm | 14.03 pF |
-| slow | 1.00, 0.97, 0.90% | 950 to 986 ohm | 167 to 169 ohm, 150 to 167 ohm | 12.63 pF |
-| fast | 0.80, 0.78, 0.76% | 670 to 671 ohm | 137 to 138 ohm, 109 to 115 ohm | 15.43 pF |
+| tt | 0.71, 0.71, 0.69% | 734 to 738 ohm | 90 to 91 ohm, 128 to 136 ohm | 14.03 pF |
+| slow | 1.23, 0.97, 0.96% | 939 to 967 ohm | 122 to 125 ohm, 151 to 165 ohm | 12.63 pF |
+| fast | 0.76, 0.74, 0.72% | 658 to 660 ohm | 89 ohm, 111 to 117 ohm | 15.43 pF |
 
-These figures come from the model bench of the same CI run, on the extracted core. The plain sum of the two terms of the reference relation lies 0.0 to 3.7% from the transistors' output (sum_error_pct), because it overstates R_OUT by 44 to 47%, and the error grows with the load.
+These figures come from the model bench of the same CI run, on the extracted core. The plain sum of the two terms of the reference relation lies 0.1 to 3.3% from the transistors' output (sum_error_pct), because it overstates R_OUT by 38 to 43%, and the error grows with the load.
 
 ## Set-up
 

@@ -30,22 +30,22 @@ Every figure below comes from transient simulation in ngspice of the transistor-
 
 | Parameter | Condition | tt | slow | fast | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Output voltage, average | 0 uA | 1.8039 | 1.8028 | 1.8083 | 1.746 to 1.854 | V |
-| Output voltage, average | 100 uA | 1.7998 | 1.7966 | 1.8049 | 1.746 to 1.854 | V |
-| Output voltage, average | 200 uA | 1.7966 | 1.7934 | 1.8019 | 1.746 to 1.854 | V |
-| Output voltage under mismatch, mean and 3 sigma | 100 uA, 10 samples | 1.7726 to 1.8278 | | | 1.746 to 1.854 | V |
-| Ripple, peak to peak | 0 to 200 uA, largest | 21.2 | 22.2 | 29.8 | 50 | mV |
-| Wake time to 2% of final | from PD low, 200 uA | 1.14 | 2.24 | 0.685 | 5 | us |
-| Start-up time to 2% of final | from a 2 us supply ramp, 200 uA | 2.51 | 3.56 | 2.08 | 5 | us |
-| Load-step error, averaged over 1 us | 0 to 200 uA and back | 14.0 | 11.1 | 22.5 | 54 | mV |
-| Open-loop output resistance | test mode, 50 and 200 uA | 744 | 981 | 659 | 1500 | ohm |
-| Output 2 us after TEST falls | | 1.7970 | 1.7889 | 1.8109 | 1.746 to 1.854 | V |
-| Supply current, no load | | 39.1 | | | 40 | uA |
+| Output voltage, average | 0 uA | 1.8039 | 1.8039 | 1.8082 | 1.746 to 1.854 | V |
+| Output voltage, average | 100 uA | 1.8005 | 1.7967 | 1.8049 | 1.746 to 1.854 | V |
+| Output voltage, average | 200 uA | 1.7964 | 1.7937 | 1.8019 | 1.746 to 1.854 | V |
+| Output voltage under mismatch, mean and 3 sigma | 100 uA, 10 samples | 1.7731 to 1.8271 | | | 1.746 to 1.854 | V |
+| Ripple, peak to peak | 0 to 200 uA, largest | 21.1 | 22.0 | 29.8 | 50 | mV |
+| Wake time to 2% of final | from PD low, 200 uA | 1.13 | 2.21 | 0.681 | 5 | us |
+| Start-up time to 2% of final | from a 2 us supply ramp, 200 uA | 2.41 | 3.52 | 2.13 | 5 | us |
+| Load-step error, averaged over 1 us | 0 to 200 uA and back | 13.8 | 9.7 | 13.5 | 54 | mV |
+| Open-loop output resistance | test mode, 50 and 200 uA | 732 | 971 | 649 | 1500 | ohm |
+| Output 2 us after TEST falls | | 1.7943 | 1.7898 | 1.8111 | 1.746 to 1.854 | V |
+| Supply current, no load | | 39.3 | | | 40 | uA |
 | Power-down current | 1.32 V, 85 C, CLK running | | | 0.39 | 1 | uA |
-| Efficiency | 200 uA | 48.6 | | | 65 (goal) | % |
-| Model against transistors, open loop | 50 to 200 uA, largest | 0.74 | 1.00 | 0.80 | 2 | % |
+| Efficiency | 200 uA | 48.1 | | | 65 (goal) | % |
+| Model against transistors, open loop | 50 to 200 uA, largest | 0.71 | 1.23 | 0.76 | 2 | % |
 
-The figures come from the clean-clone CI run of commit "Read the pump devices through the project's netlist reader instead of a second parser" (`signoff run signoff/doubler.toml`), which gave the same figures as commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget", on the extracted pump core. The mismatch row holds the mean and 3 sigma of 10 fixed-seed mismatch samples at tt. The model row gives the largest of the three loads at each corner. The efficiency goal of 65% is not met, partly because the charge of the driver rail is drawn from VDD twice.
+The figures come from the clean-clone CI run of commit "Cap the load-step run at 90 ps steps, where the tt run stopped at the clock pin" (`signoff run signoff/doubler.toml`), on the extracted pump core. The mismatch row holds the mean and 3 sigma of 10 fixed-seed mismatch samples at tt. The model row gives the largest of the three loads at each corner. The efficiency goal of 65% is not met, partly because the charge of the driver rail is drawn from VDD twice.
 
 ## Operation
 
@@ -77,6 +77,8 @@ R_OUT = (1/2) (1/(f C1)) (1 - a b) / ((1 - a)(1 - b)), with a = exp(-t_c / (R_c 
 The model bench takes these parameters from a DC and an AC bench of the switches and capacitors at each corner and from a short open-loop run, and compares the model with the transistors. `make model` runs the model alone on the typical figures.
 
 ## Curves
+
+Both plots come from the startup, wake and regulation runs of the same CI run, on the extracted pump core (`make plots` redraws them from a sign-off run).
 
 ![Start-up and wake](startup_wake.png)
 

@@ -387,3 +387,5 @@ The schematic gives 721.8 uA at 0.2 V, so the merged netlist lies closer to it. 
 **CI time on the final commit.** The same CI run repeated on the commit that added the datasheet (documents only) took 152.1 CPU minutes, 2.6 minutes more than before for the same simulations, so the budget was not held with any margin. In that run the last no-load firings came at 9.05 us (tt), 8.95 us (fast) and 8.30 us (slow), so the no-load run now stops at 9.2 us with the same three firings, and the same figures, as at 10 us. The load-step bench went back to 200 ps steps: in two earlier CI runs it gave 13.84, 9.22 and 22.28 mV at tt, slow and fast at 200 ps against 13.9, 9.26 and 22.4 mV at 100 ps, and in the CI run of this change (with the start state set by .ic as well) 13.99, 11.13 and 22.51 mV. The model bench stays at 100 ps, because at 200 ps the model's R_OUT at slow (own row, limit 1000 ohm) read 978.3 ohm against 985.9 ohm, a change of more than a tenth of its margin.
 
 The clean-clone CI run of commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget" exited 0 with SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, in 19.0 minutes on 8 cores and 136.4 CPU minutes. Every figure but the load step matched the run before it. The two runs differ by 15.7 CPU minutes, of which the shorter runs account for an estimated 6 to 7 minutes. The rest is run-to-run spread on this machine, whose cause was not investigated, so the margin to 150 CPU minutes is not large. A repeat on the next commit, which changed only documents, took 143.6 CPU minutes with the same verdicts. The commit that moved the pump posts onto the project's netlist reader gave the same figures in 134.0 CPU minutes and 19.2 minutes.
+
+**CI time with the wider charge switches.** The clean-clone CI run of commit "Widen the charge switches and the bootstrap capacitors and narrow the VW pair, so the pump meets its rows at every crossing of the ranges" took 118.8 CPU minutes and failed, because the load-step run at tt stopped at the clock pin (section Wake and start-up). The run of commit "Cap the load-step run at 90 ps steps, where the tt run stopped at the clock pin" exited 0 with SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, in 17.3 minutes on 8 cores and 122.9 CPU minutes (user time of `time .ci/run`). The load step now takes about 9 CPU minutes for its three runs.
