@@ -41,7 +41,7 @@ Stl xdut.xctl.tl tllevel release 0 holdswitch
 .model holdswitch sw vt=0.5 vh=0 ron=200 roff=1e12
 .endif
 
-.tran 100p 4.5u
+.tran 100p 4.5u 0 90p
 .control
 set num_threads=1
 save v(vout) v(vdd) v(xdut.xpump.top_a) v(xdut.xpump.top_b)

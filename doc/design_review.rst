@@ -118,29 +118,29 @@ Case C4 was also run on the whole doubler, once and outside CI, with ``make powe
    * - low
      - low
      - tt
-     - 2.4128
-     - -0.1850
+     - 2.5009
+     - -0.1857
      - met
      - met
    * - low
      - high
      - tt
-     - 2.4127
-     - -0.1836
+     - 2.5011
+     - -0.1842
      - met
      - met
    * - high
      - low
      - tt
-     - 2.4128
-     - -0.1805
+     - 2.5014
+     - -0.1814
      - met
      - met
    * - high
      - high
      - tt
-     - 2.4128
-     - -0.1791
+     - 2.5011
+     - -0.1797
      - met
      - met
    * - low
@@ -167,47 +167,40 @@ Case C4 was also run on the whole doubler, once and outside CI, with ``make powe
    * - high
      - high
      - slow
-     - 3.5185
+     - 3.5184
      - -0.000003
      - met
      - met
    * - low
      - low
      - fast
-     - 2.1129
-     - -0.1291
+     - 2.1131
+     - -0.1255
      - met
      - met
    * - low
      - high
      - fast
-     - no figure
-     - no figure
-     - not measured
-     - not measured
-   * - high
-     - low
-     - fast
-     - 2.0815
-     - -0.1764
-     - met
-     - met
-   * - high
-     - high
-     - fast
-     - 2.0815
-     - -0.1764
-     - met
-     - met
-   * - low
-     - high
-     - fast, steps of at most 90 ps
      - 2.1105
      - -0.1255
      - met
      - met
+   * - high
+     - low
+     - fast
+     - 2.0814
+     - -0.1841
+     - met
+     - met
+   * - high
+     - high
+     - fast
+     - 2.0814
+     - -0.1841
+     - met
+     - met
 
-Eleven of the 12 runs finished and met both rows. The run at fast with DONE held low and TL held high stopped at 1.86 us with 'timestep too small' at node clk, the convergence failure at the clock pin that the test-mode bench avoids with a step limit, so it gave no figure. A copy of its deck with steps of at most 90 ps (last row) ran through and met both rows. At tt and slow the four states settle within 0.1 ns of each other, and the lowest top plate differs by at most 6 mV. At fast the timer has reached the DONE threshold by 1.1 us, so the two runs with DONE held high skip the precharge during the ramp. They settle 31 ns earlier than the run with both held low, with a lowest top plate of -0.176 V against -0.129 V.
+All 12 runs finished and met both rows, with the startup bench at steps of at most 90 ps. At 100 ps steps the run at fast with DONE held low and TL held high had stopped at 1.86 us with 'timestep too small' at node clk, so the bench now takes the step limit of the test-mode and load-step benches. At tt and slow the four states settle within 0.5 ns of each other, and the lowest top plate differs by at most 6 mV. At fast the timer has reached the DONE threshold by 1.1 us, so the two runs with DONE held high skip the precharge during the ramp. They settle 30 ns earlier than the two with DONE held low, with a lowest top plate of -0.184 V against -0.126 V.
 
 In the tt run with DONE low and TL high, on the core before the bootstrap capacitors went from 20 to 22 um and the VW pair from 2 to 1 um (control is the same), DONE and TL stayed within 1.4 mV of their forced levels until 1.1 us. TL fell below half of VDD 0.6 ns after the release and DISCHARGE 3.5 ns after it, while PRECHARGE stayed on, so PRECHARGE and DISCHARGE were on together for 3.5 ns at a VDD of 0.6 V. The measure of the control_powerup bench, which counts overlap only above half of the settled supply, reads 0 ns for it. DONE rose at 1.51 us and ended the precharge. The design notes (section "Clock generator and control") give the levels at each step.
 

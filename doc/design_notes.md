@@ -110,7 +110,7 @@ An independent review of the reworked drive (cases D1 to D5 in the design review
 
 With hold=1 the bench ties DONE and TL through 200 ohm switches (1e12 ohm open) to VSS or to the ramping VDD, which overrides the minimum gates that drive the two nodes, and opens both switches at 1.1 us, the middle of the ramp. From there control must correct its state on its own. In a 1.3 us run at tt with both held high, the two nodes stayed within 1.5 mV of their sources from 1 ns to 1.1 us, and control pulled both low within 2 ns of the release. The switches are placed inside an `.if` block, so the default run (hold=0) does not contain them. With the switches in the deck but open, the default run at tt took other time steps (53022 points against 53025) and settled in 2.48224 us instead of 2.48228 us. With the `.if`, the default run at tt gave the same vectors, point for point, as the bench with done0 and tl0 alone (2.48228 us and -0.173292 V). After the bootstrap capacitor went to 22 um, a copy of the default tt run gave 2.41281 us and -0.184915 V, and a copy of the bench without done0, tl0 and hold gave 2.41282 us and -0.184915 V.
 
-You run the four held states at tt, slow and fast with `make powerup-states`, which calls `signoff sim signoff/doubler.toml startup --corner tt,slow,fast --at hold=1 --at done0=0,1 --at tl0=0,1 -j 4 --out build/explore/powerup_states`. Its 12 runs take about 50 CPU minutes (48 CPU minutes and 8.7 minutes on six cores in the last run), which CI's budget can't hold, so it is not part of CI. Like every run of the doubler configuration, it simulates the extracted pump core (capacitance only, parallel fingers merged) and the schematic netlists of the other cells. In its last run, on the core with the 60 um charge switches, 22 um bootstrap capacitors and 1 um VW pair, 11 simulations finished and met both rows. Start-up settled in 2.413 us at tt, 3.519 us at slow and 2.082 to 2.113 us at fast, and the lowest top plate was -0.179 to -0.185 V at tt, -3 uV at slow and -0.129 to -0.176 V at fast. The run at fast with DONE low and TL high stopped at 1.86 us with 'timestep too small' at node clk. A copy of its deck with steps of at most 90 ps ran through and gave 2.110 us and -0.126 V. An earlier run of the target, on the core with 20 um bootstrap capacitors and the 2 um VW pair, finished all 12 runs (2.482 us at tt, 3.528 us at slow, 2.071 to 2.126 us at fast). The design review lists each run.
+You run the four held states at tt, slow and fast with `make powerup-states`, which calls `signoff sim signoff/doubler.toml startup --corner tt,slow,fast --at hold=1 --at done0=0,1 --at tl0=0,1 -j 4 --out build/explore/powerup_states`. Its 12 runs take about 50 CPU minutes (48 CPU minutes and 8.7 minutes on six cores in the last run), which CI's budget can't hold, so it is not part of CI. Like every run of the doubler configuration, it simulates the extracted pump core (capacitance only, parallel fingers merged) and the schematic netlists of the other cells. In its last run, on the core with the 60 um charge switches, 22 um bootstrap capacitors and 1 um VW pair, and with the bench at steps of at most 90 ps, all 12 simulations met both rows (54.6 CPU minutes, 9.4 minutes on six cores). Start-up settled in 2.501 us at tt, 3.518 us at slow and 2.081 to 2.113 us at fast, and the lowest top plate was -0.180 to -0.186 V at tt, -3 uV at slow and -0.126 to -0.184 V at fast. With 100 ps steps the run at fast with DONE low and TL high had stopped at 1.86 us with 'timestep too small' at node clk, and a copy with steps of at most 90 ps had run through (2.110 us, -0.126 V). An earlier run of the target, on the core with 20 um bootstrap capacitors and the 2 um VW pair and at 100 ps steps, finished all 12 runs (2.482 us at tt, 3.528 us at slow, 2.071 to 2.126 us at fast). The design review lists each run.
 
 At fast the timer has reached the DONE threshold by the release, so the runs with DONE held high skip the precharge. On the earlier core, in the run with DONE held high and TL low, DONE stayed at VDD after 1.1 us and PRECHARGE never rose above 49 mV. On the present core a 2 us copy of the fast run with DONE held low saw DONE rise within 1 ns of the release, with the timer at 0.27 V and VDD at 0.66 V.
 
@@ -161,6 +161,8 @@ The precharge switch is now a 200 um hv NMOS from VDD to VOUT with its gate on P
 **Convergence at the clock pin after the step to 200 ps.** The loaded regulation, step and test-mode benches were moved to 200 ps steps after side-by-side runs at one corner each gave the same figures within a tenth of each margin. In the last CI run the tt test-mode run and one mismatch sample stopped with 'timestep too small' at node clk, and the slow regulation, step and test-mode runs found no operating point. These rows are open; whether the step size or the reworked pump causes them has not been separated.
 
 **The load step stopped at the clock pin on the wider charge switches.** In the first CI run with the 60 um charge switches the step run at tt stopped at 3.018 us with 'timestep too small' at node clk, 32 ns before its end, with 200 ps steps. The step bench now takes steps of at most 90 ps, as the test-mode bench does. Side by side on the same netlists, `signoff sim signoff/doubler.toml step` gave 13.82 mV at tt (no figure before), 9.67 mV at slow (12.62 mV at 200 ps) and 13.52 mV at fast (13.54 mV), within a tenth of the 54 mV row's margin, and the three runs took 9.2 CPU minutes.
+
+**The start-up bench takes the same step limit.** The held power-up state at fast with DONE low and TL high stopped at the clock pin with 100 ps steps, so the startup bench now takes steps of at most 90 ps as well. Side by side with the CI run before it, `signoff sim signoff/doubler.toml startup` gave 2.501 us at tt (2.413 us), 3.519 us at slow (3.519 us) and 2.130 us at fast (2.130 us), with the lowest top plate at -0.186, -0.000003 and -0.121 V (-0.185, -0.000003 and -0.123 V). The tt settle time moved by 88 ns, a third of a tenth of the row's margin, because it is read where the output last enters its 2% band. The three runs took 13.2 CPU minutes.
 
 ## Accuracy
 
