@@ -14,7 +14,7 @@ A regulated push-pull charge-pump voltage doubler for IHP SG13G2, built from tra
 
 ## Results
 
-The figures below come from the `signoff run signoff/doubler.toml` of the last CI run on a clean clone (commit "Cap the load-step run at 90 ps steps, where the tt run stopped at the clock pin"), except where a row names another run. Every row marked extracted core simulates the whole doubler (or the pump core alone, for the pump rows) with the pump core extracted from its drawn layout (capacitance only, parallel fingers merged) and the other cells on their schematics with estimated wire loads. Rows marked schematic simulate one block alone on its schematic, and rows marked model come from the averaged SystemVerilog model, whose parameters the model bench takes from the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs, rhigh wcs) and fast (ff, 1.32 V, 85 C, MIM wcs, rhigh bcs). Every row that is not met is listed in `signoff/pending` with its reason, and the verdict is SIGNOFF OPEN.
+The figures below come from the `signoff run signoff/doubler.toml` of the last CI run on a clean clone (commit "Cap the start-up run at 90 ps steps, where a held power-up state stopped at the clock pin"), except where a row names another run. Every row marked extracted core simulates the whole doubler (or the pump core alone, for the pump rows) with the pump core extracted from its drawn layout (capacitance only, parallel fingers merged) and the other cells on their schematics with estimated wire loads. Rows marked schematic simulate one block alone on its schematic, and rows marked model come from the averaged SystemVerilog model, whose parameters the model bench takes from the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs, rhigh wcs) and fast (ff, 1.32 V, 85 C, MIM wcs, rhigh bcs). Every row that is not met is listed in `signoff/pending` with its reason, and the verdict is SIGNOFF OPEN.
 
 | Row | Limit | Figure | Where | Status | From |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The project's own rows come from the reviews of the plan, of the first circuit, 
 | Lowest top plate, output at 0.2 V | 0 V | 0.55 V | slow | met | extracted core |
 | hv terminal pair, test mode | 3.3 V | 3.03 V | fast | met | extracted core |
 | Lowest top plate after wake | -0.3 V | -0.014 V | slow | met | extracted core |
-| Lowest top plate during the supply ramp | -0.3 V | -0.18 V | tt | met | extracted core |
+| Lowest top plate during the supply ramp | -0.3 V | -0.19 V | tt | met | extracted core |
 | Output 2 us after TEST falls | 1.746 to 1.854 V | 1.7898 to 1.8111 V | all | met | extracted core |
 | Model's open-loop output resistance, slow, 200 uA | 1000 ohm | 967 ohm | slow | met | model |
 | Forward junction after power-up | 0.3 V | 1.25 V | fast, 1.8 V | open | extracted core |
@@ -58,7 +58,7 @@ The project's own rows come from the reviews of the plan, of the first circuit, 
 
 The three open rows come from the first edges after a supply ramp or a power-down, and each is listed in `signoff/pending` with its best figure and three recorded attempts (design notes). The pump bench at four crossings of the ranges (`make crossings`) meets every row of the pump bench (design review). Start-up of the whole doubler from each of the four power-up states of control, held until the middle of the supply ramp, runs outside CI (`make powerup-states`, on the extracted core). In its last run all 12 simulations met the start-up and top-plate rows (see the design review). The control_powerup bench sets its states without a hold, so its forced high levels fade before the supply starts to rise (see the design notes).
 
-The last CI run on a clean clone (commit "Cap the load-step run at 90 ps steps, where the tt run stopped at the clock pin", `HOME=$(mktemp -d) bash .ci/run` under `time`) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 17.3 minutes of wall time on 8 cores and 122.9 CPU minutes (user time), inside the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. Earlier runs of nearly the same simulations took 118.8 to 152.1 CPU minutes (see the design notes).
+The last CI run on a clean clone (commit "Cap the start-up run at 90 ps steps, where a held power-up state stopped at the clock pin", `HOME=$(mktemp -d) bash .ci/run` under `time`) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 16.7 minutes of wall time on 8 cores and 119.1 CPU minutes (user time), inside the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. Earlier runs of nearly the same simulations took 118.8 to 152.1 CPU minutes (see the design notes).
 
 ![Start-up and wake](doc/startup_wake.png)
 

@@ -36,7 +36,7 @@ Every figure below comes from transient simulation in ngspice of the transistor-
 | Output voltage under mismatch, mean and 3 sigma | 100 uA, 10 samples | 1.7731 to 1.8271 | | | 1.746 to 1.854 | V |
 | Ripple, peak to peak | 0 to 200 uA, largest | 21.1 | 22.0 | 29.8 | 50 | mV |
 | Wake time to 2% of final | from PD low, 200 uA | 1.13 | 2.21 | 0.681 | 5 | us |
-| Start-up time to 2% of final | from a 2 us supply ramp, 200 uA | 2.41 | 3.52 | 2.13 | 5 | us |
+| Start-up time to 2% of final | from a 2 us supply ramp, 200 uA | 2.50 | 3.52 | 2.13 | 5 | us |
 | Load-step error, averaged over 1 us | 0 to 200 uA and back | 13.8 | 9.7 | 13.5 | 54 | mV |
 | Open-loop output resistance | test mode, 50 and 200 uA | 732 | 971 | 649 | 1500 | ohm |
 | Output 2 us after TEST falls | | 1.7943 | 1.7898 | 1.8111 | 1.746 to 1.854 | V |
@@ -45,7 +45,7 @@ Every figure below comes from transient simulation in ngspice of the transistor-
 | Efficiency | 200 uA | 48.1 | | | 65 (goal) | % |
 | Model against transistors, open loop | 50 to 200 uA, largest | 0.71 | 1.23 | 0.76 | 2 | % |
 
-The figures come from the clean-clone CI run of commit "Cap the load-step run at 90 ps steps, where the tt run stopped at the clock pin" (`signoff run signoff/doubler.toml`), on the extracted pump core. The mismatch row holds the mean and 3 sigma of 10 fixed-seed mismatch samples at tt. The model row gives the largest of the three loads at each corner. The efficiency goal of 65% is not met, partly because the charge of the driver rail is drawn from VDD twice.
+The figures come from the clean-clone CI run of commit "Cap the start-up run at 90 ps steps, where a held power-up state stopped at the clock pin" (`signoff run signoff/doubler.toml`), on the extracted pump core. The mismatch row holds the mean and 3 sigma of 10 fixed-seed mismatch samples at tt. The model row gives the largest of the three loads at each corner. The efficiency goal of 65% is not met, partly because the charge of the driver rail is drawn from VDD twice.
 
 ## Operation
 

@@ -391,3 +391,5 @@ The schematic gives 721.8 uA at 0.2 V, so the merged netlist lies closer to it. 
 The clean-clone CI run of commit "Stop the no-load run at 9.2 us and run the load step at 200 ps to keep CI inside its CPU budget" exited 0 with SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, in 19.0 minutes on 8 cores and 136.4 CPU minutes. Every figure but the load step matched the run before it. The two runs differ by 15.7 CPU minutes, of which the shorter runs account for an estimated 6 to 7 minutes. The rest is run-to-run spread on this machine, whose cause was not investigated, so the margin to 150 CPU minutes is not large. A repeat on the next commit, which changed only documents, took 143.6 CPU minutes with the same verdicts. The commit that moved the pump posts onto the project's netlist reader gave the same figures in 134.0 CPU minutes and 19.2 minutes.
 
 **CI time with the wider charge switches.** The clean-clone CI run of commit "Widen the charge switches and the bootstrap capacitors and narrow the VW pair, so the pump meets its rows at every crossing of the ranges" took 118.8 CPU minutes and failed, because the load-step run at tt stopped at the clock pin (section Wake and start-up). The run of commit "Cap the load-step run at 90 ps steps, where the tt run stopped at the clock pin" exited 0 with SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, in 17.3 minutes on 8 cores and 122.9 CPU minutes (user time of `time .ci/run`). The load step now takes about 9 CPU minutes for its three runs.
+
+The run of commit "Cap the start-up run at 90 ps steps, where a held power-up state stopped at the clock pin" exited 0 with the same verdicts in 16.7 minutes on 8 cores and 119.1 CPU minutes. Its figures match the run before, except the start-up settle time at tt (2.501 us against 2.413 us) and the lowest top plates of the start-up runs (-0.186 V against -0.185 V at tt).
