@@ -25,11 +25,8 @@ Bload load 0 i={iload}*0.5*(1+tanh((v(load)-0.2)/0.05))
 
 .ic v(vout)=0
 
-* force the timer output and test latch into the power-up state under test
-.ic v(xdut.xctl.done)={done0*vdd} v(xdut.xctl.tl)={tl0*vdd}
-
-* hold that state until the middle of the ramp (hold=1)
-* The gates cannot keep a forced level while VDD is near 0 V, so switches tie DONE and TL to
+* hold DONE and TL in a power-up state until the middle of the ramp (hold=1)
+* An .ic alone fades within a nanosecond while VDD is still 0 V, so switches tie both nodes to
 * their share of VDD until 1.1 us. They sit in an .if because even open switches change the
 * default run's time steps, and Vrelease uses {hold} because signoff rejects an unused parameter.
 .if (hold == 1)

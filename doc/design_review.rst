@@ -118,29 +118,29 @@ Case C4 was also run on the whole doubler, once and outside CI, with ``make powe
    * - low
      - low
      - tt
-     - 2.5009
+     - 2.5011
      - -0.1857
      - met
      - met
    * - low
      - high
      - tt
-     - 2.5011
-     - -0.1842
+     - 2.5012
+     - -0.1843
      - met
      - met
    * - high
      - low
      - tt
-     - 2.5014
-     - -0.1814
+     - 2.5013
+     - -0.1812
      - met
      - met
    * - high
      - high
      - tt
      - 2.5011
-     - -0.1797
+     - -0.1798
      - met
      - met
    * - low
@@ -167,7 +167,7 @@ Case C4 was also run on the whole doubler, once and outside CI, with ``make powe
    * - high
      - high
      - slow
-     - 3.5184
+     - 3.5185
      - -0.000003
      - met
      - met
@@ -181,7 +181,7 @@ Case C4 was also run on the whole doubler, once and outside CI, with ``make powe
    * - low
      - high
      - fast
-     - 2.1105
+     - 2.1110
      - -0.1255
      - met
      - met
@@ -200,9 +200,9 @@ Case C4 was also run on the whole doubler, once and outside CI, with ``make powe
      - met
      - met
 
-All 12 runs finished and met both rows, with the startup bench at steps of at most 90 ps. At 100 ps steps the run at fast with DONE held low and TL held high had stopped at 1.86 us with 'timestep too small' at node clk, so the bench now takes the step limit of the test-mode and load-step benches. At tt and slow the four states settle within 0.5 ns of each other, and the lowest top plate differs by at most 6 mV. At fast the timer has reached the DONE threshold by 1.1 us, so the two runs with DONE held high skip the precharge during the ramp. They settle 30 ns earlier than the two with DONE held low, with a lowest top plate of -0.184 V against -0.126 V.
+All 12 runs finished and met both rows, with the startup bench at steps of at most 90 ps. At 100 ps steps the run at fast with DONE held low and TL held high had stopped at 1.86 us with 'timestep too small' at node clk, so the bench now takes the step limit of the test-mode and load-step benches. At tt and slow the four states settle within 0.2 ns of each other, and the lowest top plate differs by at most 6 mV. At fast the timer has reached the DONE threshold by 1.1 us, so the two runs with DONE held high skip the precharge during the ramp. They settle 30 ns earlier than the two with DONE held low, with a lowest top plate of -0.184 V against -0.126 V.
 
-In the tt run with DONE low and TL high, on the core before the bootstrap capacitors went from 20 to 22 um and the VW pair from 2 to 1 um (control is the same), DONE and TL stayed within 1.4 mV of their forced levels until 1.1 us. TL fell below half of VDD 0.6 ns after the release and DISCHARGE 3.5 ns after it, while PRECHARGE stayed on, so PRECHARGE and DISCHARGE were on together for 3.5 ns at a VDD of 0.6 V. The measure of the control_powerup bench, which counts overlap only above half of the settled supply, reads 0 ns for it. DONE rose at 1.51 us and ended the precharge. The design notes (section "Clock generator and control") give the levels at each step.
+After the release from DONE low and TL high, PRECHARGE and DISCHARGE were on together for 3.5 ns at a VDD of 0.6 V, below the half supply from which the control_powerup measure counts overlap (design notes, section "Clock generator and control").
 
 Review of the reworked drive
 ----------------------------

@@ -106,21 +106,17 @@ An independent review of the reworked drive (cases D1 to D5 in the design review
 
 **control had no power-up state.** After a supply ramp with PD low, the DONE latch and the test-mode latch (TL) of the counter design kept whatever state the ramp left. With TL high and DONE low, PRECHARGE and DISCHARGE were on together (511 uA at tt until the first DECIDE, and for ever with CLK stopped), and with DONE high the precharge was skipped. The seven-stage counter (222 transistors, the largest block of the doubler for a 64-count delay) was replaced by an RC timer: a switched 1 Mohm rhigh resistor charges a 0.8 pF MIM capacitor from the release of PD or from the supply ramp, and DONE is the capacitor voltage through two inverters. DONE is therefore a function of a capacitor that powers up empty, and TL is cleared while DONE is low. The cell has 44 transistors. The control bench gives a precharge of 0.49 us at tt, 0.72 us at slow and 0.33 us at fast, against 0.64 us for 64 decisions. The control_powerup bench ramps the supply with DECIDE held low (clock stopped) from each of the four forced states of DONE and TL, and finds no overlap of PRECHARGE and DISCHARGE and the right states after the ramp. On the counter design the same bench never ends the precharge (its measure fails), and the run is void.
 
-**Start-up of the whole doubler from the four states.** The startup bench takes the power-up state of control as three parameters. done0 and tl0 set DONE and TL by `.ic`, and hold=1 keeps them there while the supply rises. The `.ic` alone does not last, because VDD stays at 0 V for the first 0.1 us. In a 0.3 us copy of the tt run with both forced high and no hold, DONE fell to 0.10 V and TL to 0.39 V within 1 ns, and they were at 0.08 and 0.20 V when the ramp began. The control_powerup bench sets its states by `.ic` alone in the same way, and a copy of it at tt with both forced high showed the same fall (DONE at 45 mV and TL at 0.37 V after 1 ns), so it checks the ramp from what is left of the forced state.
+**Start-up of the whole doubler from the four states.** A state forced by `.ic` alone does not last while VDD is still 0 V. In a copy of the tt start-up run with DONE and TL forced high, both fell within 1 ns (DONE to 0.10 V and TL to 0.39 V), and a copy of the control_powerup bench showed the same (DONE at 45 mV and TL at 0.37 V after 1 ns). That bench therefore checks the ramp from what is left of the forced state, and it is unchanged. The startup bench instead holds the state: with hold=1 it ties DONE and TL through 200 ohm switches to done0 and tl0 times the ramping VDD, which overrides the minimum gates that drive the two nodes, and opens the switches at 1.1 us, the middle of the ramp. In a 1.3 us run at tt with both held high, the nodes stayed within 1.5 mV of their sources until the release, and control pulled both low within 2 ns of it. The switches sit in an `.if` block, because even open switches changed the default run's time steps (2.48224 against 2.48228 us at tt), so the CI run (hold=0) does not contain them.
 
-With hold=1 the bench ties DONE and TL through 200 ohm switches (1e12 ohm open) to VSS or to the ramping VDD, which overrides the minimum gates that drive the two nodes, and opens both switches at 1.1 us, the middle of the ramp. From there control must correct its state on its own. In a 1.3 us run at tt with both held high, the two nodes stayed within 1.5 mV of their sources from 1 ns to 1.1 us, and control pulled both low within 2 ns of the release. The switches are placed inside an `.if` block, so the default run (hold=0) does not contain them. With the switches in the deck but open, the default run at tt took other time steps (53022 points against 53025) and settled in 2.48224 us instead of 2.48228 us. With the `.if`, the default run at tt gave the same vectors, point for point, as the bench with done0 and tl0 alone (2.48228 us and -0.173292 V). After the bootstrap capacitor went to 22 um, a copy of the default tt run gave 2.41281 us and -0.184915 V, and a copy of the bench without done0, tl0 and hold gave 2.41282 us and -0.184915 V.
-
-You run the four held states at tt, slow and fast with `make powerup-states`, which calls `signoff sim signoff/doubler.toml startup --corner tt,slow,fast --at hold=1 --at done0=0,1 --at tl0=0,1 -j 4 --out build/explore/powerup_states`. Its 12 runs take about 50 CPU minutes (48 CPU minutes and 8.7 minutes on six cores in the last run), which CI's budget can't hold, so it is not part of CI. Like every run of the doubler configuration, it simulates the extracted pump core (capacitance only, parallel fingers merged) and the schematic netlists of the other cells. In its last run, on the core with the 60 um charge switches, 22 um bootstrap capacitors and 1 um VW pair, and with the bench at steps of at most 90 ps, all 12 simulations met both rows (54.6 CPU minutes, 9.4 minutes on six cores). Start-up settled in 2.501 us at tt, 3.518 us at slow and 2.081 to 2.113 us at fast, and the lowest top plate was -0.180 to -0.186 V at tt, -3 uV at slow and -0.126 to -0.184 V at fast. With 100 ps steps the run at fast with DONE low and TL high had stopped at 1.86 us with 'timestep too small' at node clk, and a copy with steps of at most 90 ps had run through (2.110 us, -0.126 V). An earlier run of the target, on the core with 20 um bootstrap capacitors and the 2 um VW pair and at 100 ps steps, finished all 12 runs (2.482 us at tt, 3.528 us at slow, 2.071 to 2.126 us at fast). The design review lists each run.
-
-At fast the timer has reached the DONE threshold by the release, so the runs with DONE held high skip the precharge. On the earlier core, in the run with DONE held high and TL low, DONE stayed at VDD after 1.1 us and PRECHARGE never rose above 49 mV. On the present core a 2 us copy of the fast run with DONE held low saw DONE rise within 1 ns of the release, with the timer at 0.27 V and VDD at 0.66 V.
-
-In the tt run with DONE low and TL high on the earlier core, a copy of the deck that also saved the control nodes gave the same 53036 points and figures as the run of the target. DONE and TL stayed within 1.4 mV of their forced levels until 1.1 us. After the release TL fell below half of VDD in 0.6 ns and DISCHARGE in 3.5 ns, while PRECHARGE stayed on, so PRECHARGE and DISCHARGE overlapped for 3.5 ns at a VDD of 0.6 V. The overlap_ns measure of the control_powerup bench counts only the time above half of the settled supply and reads 0 ns for it. DONE rose at 1.51 us and ended the precharge.
+`make powerup-states` runs the four held states at tt, slow and fast, outside CI because its 12 runs take about 55 CPU minutes. The figures are in the design review. Every run meets the startup and startup_top_plate rows. At fast the timer has reached the DONE threshold by the release, so the runs with DONE held high skip the precharge. In the tt run with DONE low and TL high, TL fell below half of VDD 0.6 ns after the release and DISCHARGE 3.5 ns after it, while PRECHARGE stayed on, so PRECHARGE and DISCHARGE were on together for 3.5 ns at a VDD of 0.6 V. DONE rose at 1.51 us and ended the precharge. That run was made before the bootstrap capacitors went from 20 to 22 um (control is the same).
 
 | Time (us) | VDD (V) | DONE (V) | TL (V) | PRECHARGE (V) | DISCHARGE (V) |
 |---|---|---|---|---|---|
 | 1.0 | 0.540 | 0.000 | 0.539 | 0.534 | 0.540 |
 | 1.2 | 0.660 | 0.000 | 0.000 | 0.658 | 0.000 |
 | 1.5 | 0.840 | 0.044 | 0.000 | 0.839 | 0.000 |
+
+**A held state stopped at the clock pin.** The first run of the target, at 100 ps steps, stopped at fast with DONE low and TL high at 1.86 us with 'timestep too small' at node clk. The startup bench now takes steps of at most 90 ps (section Wake and start-up).
 
 ## Benches
 
@@ -162,7 +158,7 @@ The precharge switch is now a 200 um hv NMOS from VDD to VOUT with its gate on P
 
 **The load step stopped at the clock pin on the wider charge switches.** In the first CI run with the 60 um charge switches the step run at tt stopped at 3.018 us with 'timestep too small' at node clk, 32 ns before its end, with 200 ps steps. The step bench now takes steps of at most 90 ps, as the test-mode bench does. Side by side on the same netlists, `signoff sim signoff/doubler.toml step` gave 13.82 mV at tt (no figure before), 9.67 mV at slow (12.62 mV at 200 ps) and 13.52 mV at fast (13.54 mV), within a tenth of the 54 mV row's margin, and the three runs took 9.2 CPU minutes.
 
-**The start-up bench takes the same step limit.** The held power-up state at fast with DONE low and TL high stopped at the clock pin with 100 ps steps, so the startup bench now takes steps of at most 90 ps as well. Side by side with the CI run before it, `signoff sim signoff/doubler.toml startup` gave 2.501 us at tt (2.413 us), 3.519 us at slow (3.519 us) and 2.130 us at fast (2.130 us), with the lowest top plate at -0.186, -0.000003 and -0.121 V (-0.185, -0.000003 and -0.123 V). The tt settle time moved by 88 ns, a third of a tenth of the row's margin, because it is read where the output last enters its 2% band. The three runs took 13.2 CPU minutes.
+**The start-up bench takes the same step limit.** The held power-up state at fast with DONE low and TL high stopped at the clock pin with 100 ps steps, so the startup bench now takes steps of at most 90 ps as well. Side by side with the CI run before it, `signoff sim signoff/doubler.toml startup` gave 2.501 us at tt (2.413 us), 3.519 us at slow (3.519 us) and 2.130 us at fast (2.130 us), with the lowest top plate at -0.186, -0.000003 and -0.121 V (-0.185, -0.000003 and -0.123 V). The tt settle time moved by 88 ns, a third of a tenth of the row's margin, because it is read where the output last enters its 2% band. The three runs took 13.2 CPU minutes. The `.ic` that had set DONE and TL before the hold was added was then dropped from the bench, because the hold sets both nodes from the start, and the three runs gave the same figures within 0.5 ns and 0.01 mV (2.5012, 3.5185 and 2.1303 us).
 
 ## Accuracy
 
