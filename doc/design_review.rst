@@ -96,7 +96,7 @@ The plan of the doubler was reviewed before design work by working concrete case
      - CI took 47.6 minutes on 8 cores and 280 CPU minutes, too long for a 2-core machine.
      - high
      - control went from 222 to 44 transistors. The loaded regulation runs end at 2 us instead of 3 us, wake at 4 us and start-up at 4.5 us instead of 6 us. Each change was checked side by side against the run before it (figures in the design notes and below).
-     - CI time of a clean clone, recorded in the README: 119.1 CPU minutes and 16.7 minutes on 8 cores in the last run, inside the 150 CPU-minute budget, with every row on the extracted core. The trials and the runs between are in the design notes (section CI time).
+     - CI time of a clean clone, recorded in the README: 120.8 CPU minutes and 17.1 minutes on 8 cores in the last run, inside the 150 CPU-minute budget, with every row on the extracted core. The trials and the runs between are in the design notes (section CI time).
    * - C7
      - Every schematic was a generated list of devices with a label on every pin, and CI rejected an edit made in xschem.
      - medium

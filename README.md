@@ -14,7 +14,7 @@ A regulated push-pull charge-pump voltage doubler for IHP SG13G2, built from tra
 
 ## Results
 
-The figures below come from the `signoff run signoff/doubler.toml` of the last CI run on a clean clone (commit "Cap the start-up run at 90 ps steps, where a held power-up state stopped at the clock pin"), except where a row names another run. Every row marked extracted core simulates the whole doubler (or the pump core alone, for the pump rows) with the pump core extracted from its drawn layout (capacitance only, parallel fingers merged) and the other cells on their schematics with estimated wire loads. Rows marked schematic simulate one block alone on its schematic, and rows marked model come from the averaged SystemVerilog model, whose parameters the model bench takes from the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs, rhigh wcs) and fast (ff, 1.32 V, 85 C, MIM wcs, rhigh bcs). Every row that is not met is listed in `signoff/pending` with its reason, and the verdict is SIGNOFF OPEN.
+The figures below come from the `signoff run signoff/doubler.toml` of the last CI run on a clean clone (commit "Set the held power-up state by the hold switches alone, and shorten its notes"), except where a row names another run. Every row marked extracted core simulates the whole doubler (or the pump core alone, for the pump rows) with the pump core extracted from its drawn layout (capacitance only, parallel fingers merged) and the other cells on their schematics with estimated wire loads. Rows marked schematic simulate one block alone on its schematic, and rows marked model come from the averaged SystemVerilog model, whose parameters the model bench takes from the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, MIM bcs, rhigh wcs) and fast (ff, 1.32 V, 85 C, MIM wcs, rhigh bcs). Every row that is not met is listed in `signoff/pending` with its reason, and the verdict is SIGNOFF OPEN.
 
 | Row | Limit | Figure | Where | Status | From |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The project's own rows come from the reviews of the plan, of the first circuit, 
 
 The three open rows come from the first edges after a supply ramp or a power-down, and each is listed in `signoff/pending` with its best figure and three recorded attempts (design notes). The pump bench at four crossings of the ranges (`make crossings`) meets every row of the pump bench (design review). Start-up of the whole doubler from each of the four power-up states of control, held until the middle of the supply ramp, runs outside CI (`make powerup-states`, on the extracted core). In its last run all 12 simulations met the start-up and top-plate rows (see the design review). The control_powerup bench sets its states without a hold, so its forced high levels fade before the supply starts to rise (see the design notes).
 
-The last CI run on a clean clone (commit "Cap the start-up run at 90 ps steps, where a held power-up state stopped at the clock pin", `HOME=$(mktemp -d) bash .ci/run` under `time`) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 16.7 minutes of wall time on 8 cores and 119.1 CPU minutes (user time), inside the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. Earlier runs of nearly the same simulations took 118.8 to 152.1 CPU minutes (see the design notes).
+The last CI run on a clean clone (commit "Set the held power-up state by the hold switches alone, and shorten its notes", `HOME=$(mktemp -d) bash .ci/run` under `time`) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 17.1 minutes of wall time on 8 cores and 120.8 CPU minutes (user time), inside the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. Earlier runs of nearly the same simulations took 118.8 to 152.1 CPU minutes (see the design notes).
 
 ![Start-up and wake](doc/startup_wake.png)
 

@@ -45,7 +45,7 @@ Every figure below comes from transient simulation in ngspice of the transistor-
 | Efficiency | 200 uA | 48.1 | | | 65 (goal) | % |
 | Model against transistors, open loop | 50 to 200 uA, largest | 0.71 | 1.23 | 0.76 | 2 | % |
 
-The figures come from the clean-clone CI run of commit "Cap the start-up run at 90 ps steps, where a held power-up state stopped at the clock pin" (`signoff run signoff/doubler.toml`), on the extracted pump core. The mismatch row holds the mean and 3 sigma of 10 fixed-seed mismatch samples at tt. The model row gives the largest of the three loads at each corner. The efficiency goal of 65% is not met, partly because the charge of the driver rail is drawn from VDD twice.
+The figures come from the clean-clone CI run of commit "Set the held power-up state by the hold switches alone, and shorten its notes" (`signoff run signoff/doubler.toml`), on the extracted pump core. The mismatch row holds the mean and 3 sigma of 10 fixed-seed mismatch samples at tt. The model row gives the largest of the three loads at each corner. The efficiency goal of 65% is not met, partly because the charge of the driver rail is drawn from VDD twice.
 
 ## Operation
 

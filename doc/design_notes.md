@@ -389,3 +389,5 @@ The clean-clone CI run of commit "Stop the no-load run at 9.2 us and run the loa
 **CI time with the wider charge switches.** The clean-clone CI run of commit "Widen the charge switches and the bootstrap capacitors and narrow the VW pair, so the pump meets its rows at every crossing of the ranges" took 118.8 CPU minutes and failed, because the load-step run at tt stopped at the clock pin (section Wake and start-up). The run of commit "Cap the load-step run at 90 ps steps, where the tt run stopped at the clock pin" exited 0 with SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, in 17.3 minutes on 8 cores and 122.9 CPU minutes (user time of `time .ci/run`). The load step now takes about 9 CPU minutes for its three runs.
 
 The run of commit "Cap the start-up run at 90 ps steps, where a held power-up state stopped at the clock pin" exited 0 with the same verdicts in 16.7 minutes on 8 cores and 119.1 CPU minutes. Its figures match the run before, except the start-up settle time at tt (2.501 us against 2.413 us) and the lowest top plates of the start-up runs (-0.186 V against -0.185 V at tt).
+
+The run of commit "Set the held power-up state by the hold switches alone, and shorten its notes" exited 0 with the same verdicts in 17.1 minutes on 8 cores and 120.8 CPU minutes, and gave the same figures, with the start-up settle times within 0.5 ns of the run before.
