@@ -355,6 +355,11 @@ The drawn core was read and its benches rerun with the kit model's junction curr
      - low
      - None. A short first transfer only delays the pump by one edge.
      - wake and wake_edges benches.
+   * - CLK1
+     - At slow, a 40% or 60% duty cycle stops the pump, and 20 MHz cannot hold VOUT at 200 uA.
+     - medium
+     - Datasheet only: CLK must be 50 MHz with a 50% duty cycle.
+     - No bench runs another clock.
 
 Recorded runs
 -------------

@@ -1,6 +1,6 @@
 # SG13G2 voltage doubler
 
-A regulated push-pull charge-pump voltage doubler for IHP SG13G2, built from transistors. It makes a 1.8 V rail (VOUT) within ±54 mV from the 1.08 to 1.32 V core supply (VDD), for loads from 0 to 200 uA over -40 to 85 C, from a 50 MHz clock. Two anti-phase pump halves move charge from VDD into an on-chip MIM reservoir. A clocked StrongARM comparator decides on every clock edge whether one more packet is needed, so each decision delivers at most one half's charge.
+A regulated push-pull charge-pump voltage doubler for IHP SG13G2, built from transistors. It makes a 1.8 V rail (VOUT) within ±54 mV from the 1.08 to 1.32 V core supply (VDD), for loads from 0 to 200 uA over -40 to 85 C, from a 50 MHz clock with a 50% duty cycle. Two anti-phase pump halves move charge from VDD into an on-chip MIM reservoir. A clocked StrongARM comparator decides on every clock edge whether one more packet is needed, so each decision delivers at most one half's charge.
 
 ```
  CLK ──> clock_gen ──── PH_A, PH_B (non-overlapped) ───> pump_core ──┬──> VOUT

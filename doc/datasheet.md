@@ -11,7 +11,7 @@ Every figure below comes from transient simulation in ngspice of the transistor-
 | VDD | supply | core supply, 1.08 to 1.32 V |
 | VSS | supply | ground |
 | VOUT | output | regulated 1.8 V rail, 0 to 200 uA |
-| CLK | input | 50 MHz clock at VDD level |
+| CLK | input | 50 MHz clock at VDD level with a 50% duty cycle. At the slow corner an uneven clock (40% or 60% high) stops the pump, and a slower clock (20 MHz) can't hold VOUT at 200 uA. |
 | VREF | input | 0.9 V reference, high impedance (each decision draws charge, so drive it through at most 10 kohm) |
 | PD | input | power-down, active high: the pump stops and VOUT is discharged to VSS |
 | TEST | input | test mode, active high: regulation off, the pump fires on every clock edge |
@@ -22,7 +22,8 @@ Every figure below comes from transient simulation in ngspice of the transistor-
 |---|---|---|---|
 | VDD | 1.08 | 1.32 | V |
 | Temperature | -40 | 85 | C |
-| CLK frequency | | 50 | MHz |
+| CLK frequency | 50 | 50 | MHz |
+| CLK duty cycle | 50 | 50 | % |
 | VREF | | 0.9 | V |
 | Load current from VOUT | 0 | 200 | uA |
 
