@@ -63,7 +63,7 @@ The project's own rows come from the reviews of the plan, of the first circuit, 
 
 The pump drive starts under a hold: control keeps HOLD high in power-down and through the precharge, the pump holds its bottom plates low meanwhile, and its kicks and start doubler bring the drive and well rails up before the first transfer. Every junction of the pump core then carries less than 1 uA at every instant after a supply ramp and on a wake (the two junction-current rows, from the kit model's junction currents). The four open rows are voltages at nanoamperes and the overshoot of thin-oxide nodes, each listed in `signoff/pending` with its best figure and the attempts in the design notes. The pump bench at four crossings of the ranges (`make crossings`) meets every row of the pump bench, and start-up of the whole doubler from each of the four power-up states of control (`make powerup-states`, outside CI, on the extracted core) meets the start-up and top-plate rows in all 12 runs (design review). The control_powerup bench sets its states without a hold, so its forced high levels fade before the supply starts to rise (see the design notes).
 
-The last CI run on a clean clone (commit "Cap the regulation and load-step steps at 90 and 80 ps where two runs stopped at the clock pin, shorten the no-load run to 9.5 us from a lower start, and record the rerun crossings and power-up states", `HOME=$(mktemp -d) bash .ci/run` under `time`) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 33.8 minutes of wall time on 8 cores and 228.1 CPU minutes (user time). A repeat on the final commit of this round ("Give the no-load run length and the step limits of the benches as they are", documents and bench comments only) exited 0 with the same verdicts in 32.1 minutes and 225.1 CPU minutes. This is over the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes: on 2 cores the run would take about 115 minutes of simulation alone. The longer pump benches, the wake_edges bench, the larger extracted core and the step limits of the regulation and load-step benches account for the growth from 120.8 CPU minutes (see the design notes). The CI time is not yet brought back inside the budget.
+The last CI run on a clean clone (commit "Cap the regulation and load-step steps at 90 and 80 ps where two runs stopped at the clock pin, shorten the no-load run to 9.5 us from a lower start, and record the rerun crossings and power-up states", `HOME=$(mktemp -d) bash .ci/run` under `time`) ended in SIGNOFF OPEN for the doubler and SIGNOFF PASS for the pump core, and exited 0. It took 33.8 minutes of wall time on 8 cores and 228.1 CPU minutes (user time). A repeat on the final commit of this round ("Give the no-load run length and the step limits of the benches as they are", documents and bench comments only) exited 0 with the same verdicts in 32.1 minutes and 225.1 CPU minutes. The clean-clone run on the commit that gives the clock's duty cycle in the datasheet ("Give the clock that the figures hold at: 50 MHz with a 50% duty cycle", documents only), cloned beside the project, exited 0 with the same verdicts in 27.7 minutes of wall time on 8 cores and 195.9 CPU minutes (user time). All three runs are over the budget of 150 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes: on 2 cores the first would take about 115 minutes of simulation alone. The three ran the same simulations, so the spread of their CPU times is not a speed-up. The longer pump benches, the wake_edges bench, the larger extracted core and the step limits of the regulation and load-step benches account for the growth from 120.8 CPU minutes (see the design notes). The CI time is not yet brought back inside the budget.
 
 ![Start-up and wake](doc/startup_wake.png)
 
